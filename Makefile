@@ -1,0 +1,58 @@
+# ============================================================================
+# Makefile   montane-therm simulation, tests and sign-off
+# ============================================================================
+CONFIG   := signoff/montane_therm.toml
+PYTHON   := python3
+SIM_DIR  := build/signoff/montane_therm.sim.transfer/spec/transfer/tt
+
+.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench clean
+
+# ----------------------------------------------------------------------------
+# Main job: transfer at typical, both ranges, with its plot
+# ----------------------------------------------------------------------------
+# signoff sim exits non-zero on a missed row; the plot still needs the data,
+# and fails if the run left none.
+sim:
+	-signoff sim $(CONFIG) transfer --corner tt
+	rm -f build/transfer_tt.png
+	$(PYTHON) -m montane.plot $(SIM_DIR) build/transfer_tt.png
+	@echo "plot: build/transfer_tt.png"
+
+# ----------------------------------------------------------------------------
+# Test command: unit tests, then the whole sign-off of every configuration
+# ----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design runs
+# ----------------------------------------------------------------------------
+gmid:
+	$(PYTHON) -m montane.gmid
+
+gmid-quick:
+	$(PYTHON) -m montane.gmid --quick
+
+ratio-budget:
+	$(PYTHON) -m montane.ratio_budget
+
+# One bench at one corner, e.g. make bench BENCH=range_step CORNER=ss_cold
+BENCH  ?= transfer
+CORNER ?= tt
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

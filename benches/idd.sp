@@ -1,0 +1,28 @@
+* idd   settled supply current in both ranges
+* ============================================================================
+* idd.sp   supply current from a transient
+* ============================================================================
+.include ip/montane_therm.spice
+.include benches/adc_load.spice
+
+* Supply through 1 ohm
+VSUP   vsup  0     dc {vdd}
+RSUP   vsup  VDD   1
+
+* RANGE through 1 kohm with 10 ns edges, high gain from 40 us
+VRNG   rng   0     dc 0 pwl(0 0 40u 0 40.01u {vdd})
+RRNG   rng   RANGE 1k
+
+XDUT   VDD 0 RANGE VOUT   montane_therm
+XLOAD  VOUT VDD 0         adc_load
+
+.control
+save i(VSUP) v(VOUT)
+tran 50n 80u
+wrdata idd.txt i(VSUP)
+echo "wide_from = 30e-6" > idd.params
+echo "wide_to = 40e-6" >> idd.params
+echo "high_from = 70e-6" >> idd.params
+echo "high_to = 80e-6" >> idd.params
+.endc
+.end

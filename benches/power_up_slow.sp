@@ -1,0 +1,52 @@
+* power_up_slow   supply ramp of 1m from 0 V in both ranges
+* ============================================================================
+* power_up_slow.sp   start-up after a 1m supply ramp
+* ============================================================================
+* The final value is the running-core output from an operating point at the
+* full supply, so a core that never starts fails.
+.include ip/montane_therm.spice
+.include benches/adc_load.spice
+
+.param rsel = 0
+
+* Supply ramp through 1 ohm; RANGE follows the supply through 1 kohm
+VSUP   vsup  0     dc {vdd} pwl(0 0 1m {vdd})
+RSUP   vsup  VDD   1
+VRNG   rng   0     dc {vdd*rsel} pwl(0 0 1m {vdd*rsel})
+RRNG   rng   RANGE 1k
+
+XDUT   VDD 0 RANGE VOUT   montane_therm
+XLOAD  VOUT VDD 0         adc_load
+
+.control
+echo "t_ramp_end = 1e-3" > power_up.params
+echo "t_stop = 1.06e-3" >> power_up.params
+
+* Trim slopes and running values
+save v(VOUT)
+dc temp 0 100 100
+let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+echo "slope_wide = $&s" >> power_up.params
+op
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+echo "v_wide_final = $&v(VOUT)" >> power_up.params
+echo "core_wide_ua = $&core"
+save v(VOUT)
+tran 200n 1.06m uic
+wrdata power_up_wide.txt v(VOUT)
+
+alterparam rsel = 1
+reset
+save v(VOUT)
+dc temp 10 60 50
+let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+echo "slope_high = $&s" >> power_up.params
+op
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+echo "v_high_final = $&v(VOUT)" >> power_up.params
+echo "core_high_ua = $&core"
+save v(VOUT)
+tran 200n 1.06m uic
+wrdata power_up_high.txt v(VOUT)
+.endc
+.end

@@ -1,0 +1,71 @@
+* supply   output shift from 3.0 to 3.6 V at the top of each range
+* ============================================================================
+* supply.sp   supply sensitivity at 125 C wide and 70 C high gain
+* ============================================================================
+* The supply is set here to 3.0 and 3.6 V at each process corner. The trim
+* slopes are taken at the corner's own supply.
+.include ip/montane_therm.spice
+.include benches/adc_load.spice
+
+.param rsel = 0
+.param vsup = {vdd}
+
+* Supply through 1 ohm, RANGE through 1 kohm
+VSUP   vs    0     dc {vsup}
+RSUP   vs    VDD   1
+VRNG   rng   0     dc {vsup*rsel}
+RRNG   rng   RANGE 1k
+
+XDUT   VDD 0 RANGE VOUT   montane_therm
+XLOAD  VOUT VDD 0         adc_load
+
+.control
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+
+* Wide range
+dc temp 0 100 100
+let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+echo "slope_wide = $&s" > supply.params
+alterparam vsup = 3.0
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+dc temp 120 125 5
+let v = v(VOUT)[1]
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+echo "v_wide_lo = $&v" >> supply.params
+echo "core_wide_lo_ua = $&core"
+alterparam vsup = 3.6
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+dc temp 120 125 5
+let v = v(VOUT)[1]
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+echo "v_wide_hi = $&v" >> supply.params
+echo "core_wide_hi_ua = $&core"
+
+* High-gain range
+alterparam vsup = {vdd}
+alterparam rsel = 1
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+dc temp 10 60 50
+let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+echo "slope_high = $&s" >> supply.params
+alterparam vsup = 3.0
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+dc temp 65 70 5
+let v = v(VOUT)[1]
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+echo "v_high_lo = $&v" >> supply.params
+echo "core_high_lo_ua = $&core"
+alterparam vsup = 3.6
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+dc temp 65 70 5
+let v = v(VOUT)[1]
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+echo "v_high_hi = $&v" >> supply.params
+echo "core_high_hi_ua = $&core"
+.endc
+.end

@@ -1,0 +1,35 @@
+* transfer   DC temperature sweep of both ranges
+* ============================================================================
+* transfer.sp   output against temperature in both ranges
+* ============================================================================
+.include ip/montane_therm.spice
+.include benches/adc_load.spice
+
+.param rsel = 0
+
+* Supply through 1 ohm, RANGE through 1 kohm
+VSUP   vsup  0     dc {vdd}
+RSUP   vsup  VDD   1
+VRNG   rng   0     dc {vdd*rsel}
+RRNG   rng   RANGE 1k
+
+XDUT   VDD 0 RANGE VOUT   montane_therm
+XLOAD  VOUT VDD 0         adc_load
+
+.control
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] @n.xdut.xsu.xni1.nsg13_hv_nmos[ids] @n.xdut.xsu.xni2.nsg13_hv_nmos[ids]
+dc temp -40 125 5
+wrdata transfer_wide.txt v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+
+* Start-up off-state current into g12 and VTD, largest over the sweep
+let leak = 1e9*(abs(@n.xdut.xsu.xni1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsu.xni2.nsg13_hv_nmos[ids]))
+let leak_max = vecmax(leak)
+echo "startup_leak_na = $&leak_max"
+
+alterparam rsel = 1
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+dc temp 0 70 5
+wrdata transfer_high.txt v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+.endc
+.end

@@ -1,0 +1,616 @@
+# ============================================================================
+# test_measure.py   measurement functions and bench command line
+# ============================================================================
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from montane import measure                       # noqa: E402
+from montane.measure import MeasureError          # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+def write_wrdata(path, scale, *vectors):
+    """Writes vectors as ngspice wrdata does, complex ones as re and im."""
+    columns = []
+    for vector in vectors:
+        vector = np.asarray(vector)
+        columns.append(scale)
+        if np.iscomplexobj(vector):
+            columns += [vector.real, vector.imag]
+        else:
+            columns.append(vector)
+    rows = np.column_stack(columns)
+    Path(path).write_text("".join("".join(f"{x: .8e} " for x in row) + "\n" for row in rows))
+
+
+def write_params(path, values):
+    Path(path).write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+
+def run_bench(bench, folder, capsys):
+    code = measure.main([bench, str(folder)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def fails(bench, folder, capsys):
+    code = measure.main([bench, str(folder)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert len(captured.err.strip().splitlines()) == 1
+    return captured.err
+
+
+def first_order(t, t_edge, v_start, v_final, tau):
+    """Output stepping at t_edge from v_start toward v_final."""
+    decay = np.exp(-np.clip(t - t_edge, 0, None) / tau)
+    return np.where(t < t_edge, v_start, v_final + (v_start - v_final) * decay)
+
+
+def two_pole_loop(freq, gain, pole1, pole2):
+    """Follower response and analytic margin of a two-pole loop."""
+    loop = gain / ((1 + 1j * freq / pole1) * (1 + 1j * freq / pole2))
+    # |A|^2 = 1 is a quadratic in f^2
+    a = 1 / (pole1 * pole2) ** 2
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    f_unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * (1 - gain ** 2))) / (2 * a))
+    margin = 180 - math.degrees(math.atan(f_unity / pole1) + math.atan(f_unity / pole2))
+    return loop / (1 + loop), margin, f_unity
+
+
+FREQ = np.logspace(1, 9, 801)
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def test_read_wrdata_ngspice_complex():
+    data = measure.read_wrdata(CASES / "rc_ac.txt", 3, width=3)
+    h = 1 / (1 + 2j * np.pi * data[:, 0] * 1e-6)
+    assert data.shape == (7, 3)
+    assert np.allclose(data[:, 1], h.real, atol=1e-7)
+    assert np.allclose(data[:, 2], h.imag, atol=1e-7)
+
+
+def test_read_wrdata_ngspice_real_pairs():
+    data = measure.read_wrdata(CASES / "rc_dc.txt", 4)
+    assert data.shape == (3, 4)
+    assert list(data[:, 1]) == [0.0, 0.5, 1.0]
+
+
+def test_read_wrdata_blank_and_trailing_space(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 1.0  2.0   \n 2.0  3.0\t\n\n")
+    assert measure.read_wrdata(path, 2).tolist() == [[1.0, 2.0], [2.0, 3.0]]
+
+
+@pytest.mark.parametrize("text, columns", [
+    (" 1.0 2.0\n 2.0 abc\n",          2),
+    (" 1.0 2.0\n 2.0 3.0 4.0\n",      2),
+    (" 1.0 2.0\n 2.0\n",              2),
+    (" 1.0 2.0\n 2.0 nan\n",          2),
+    (" 1.0 2.0\n 2.0 inf\n",          2),
+    ("",                              2),
+    ("\n  \n",                        2),
+    (" 1.0 2.0 1.0 5.0\n 2.0 3.0 2.5 6.0\n", 4),
+    (" 1.0 2.0 3.0\n",                3),
+])
+def test_read_wrdata_rejects(tmp_path, text, columns):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, columns)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "none.txt", 2)
+
+
+def test_read_params_ngspice_echo():
+    assert measure.read_params(CASES / "rc.params") == {"tau": 1e-6, "r": 1000.0}
+
+
+@pytest.mark.parametrize("text", [
+    "a = 1\nb 2\n",
+    "a = 1\nb = two\n",
+    "a = nan\n",
+    "a = 1\na = 1\n",
+    "= 1\n",
+    "a b = 1\n",
+])
+def test_read_params_rejects(tmp_path, text):
+    path = tmp_path / "bench.params"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_params(path)
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+TEMPS = np.arange(-40.0, 126.0, 5.0)
+
+
+def test_trim_line_exact_on_line():
+    slope, intercept = measure.trim_line(TEMPS, 0.6 + 1.8e-3 * TEMPS, 0.0, 100.0)
+    assert slope == pytest.approx(1.8e-3, rel=1e-12)
+    assert intercept == pytest.approx(0.6, rel=1e-12)
+
+
+def test_trim_line_interpolates_between_points():
+    vout = 0.6 + 1.8e-3 * TEMPS + 1e-6 * TEMPS ** 2
+    slope, _ = measure.trim_line(TEMPS, vout, 12.0, 97.0)
+
+    # Chords of the parabola between 10/15 and 95/100
+    v_lo = 0.6 + 1.8e-3 * 12.0 + 1e-6 * (0.6 * 100 + 0.4 * 225)
+    v_hi = 0.6 + 1.8e-3 * 97.0 + 1e-6 * (0.6 * 9025 + 0.4 * 10000)
+    assert slope == pytest.approx((v_hi - v_lo) / 85.0, rel=1e-12)
+
+
+def test_trim_line_outside_sweep():
+    with pytest.raises(MeasureError):
+        measure.trim_line(TEMPS, 1.8e-3 * TEMPS, -50.0, 100.0)
+
+
+@pytest.mark.parametrize("bow", [2e-7, -2e-7])
+def test_trim_residual_parabola(bow):
+    slope = 1.8e-3
+    vout = 0.6 + slope * TEMPS + bow * TEMPS * (TEMPS - 100.0)
+
+    # Bow is zero at both trim points and largest at -40 C: 40 * 140 = 5600
+    wide = measure.trim_residual(TEMPS, vout, 0.0, 100.0, -40.0, 125.0)
+    inner = measure.trim_residual(TEMPS, vout, 0.0, 100.0, 0.0, 100.0)
+    assert wide == pytest.approx(5600 * abs(bow) / slope, rel=1e-9)
+    assert inner == pytest.approx(2500 * abs(bow) / slope, rel=1e-9)
+
+
+def test_trim_residual_negative_slope():
+    vout = 1.2 - 1.5e-3 * TEMPS + 1e-7 * TEMPS * (TEMPS - 100.0)
+    residual = measure.trim_residual(TEMPS, vout, 0.0, 100.0, -40.0, 125.0)
+    assert residual == pytest.approx(5600 * 1e-7 / 1.5e-3, rel=1e-9)
+
+
+def test_trim_residual_span_outside_sweep():
+    with pytest.raises(MeasureError):
+        measure.trim_residual(TEMPS, 1.8e-3 * TEMPS, 0.0, 100.0, -40.0, 150.0)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+TAU  = 2e-6
+DT   = 10e-9
+TIME = np.arange(0.0, 40e-6 + DT / 2, DT)
+
+
+@pytest.mark.parametrize("v_start, v_final", [(1.0, 1.2), (1.2, 1.0)])
+def test_settle_time_first_order(v_start, v_final):
+    tol = 0.4e-3
+    v = first_order(TIME, 5e-6, v_start, v_final, TAU)
+    settle, settled = measure.settle_time(TIME, v, 5e-6, 40e-6, v_final, tol)
+    assert settled
+    assert abs(settle - (-TAU * math.log(tol / 0.2))) < DT
+
+
+def test_settle_time_interpolates_crossing():
+    time = np.arange(0.0, 40e-6, 200e-9)
+    v = first_order(time, 5e-6, 1.0, 1.2, TAU)
+    settle, _ = measure.settle_time(time, v, 5e-6, 39e-6, 1.2, 0.4e-3)
+    assert abs(settle - TAU * math.log(500)) < 10e-9
+
+
+def test_settle_time_ignores_before_edge():
+    v = first_order(TIME, 5e-6, 1.0, 1.2, TAU)
+    v[TIME < 5e-6] = 3.0
+    settle, _ = measure.settle_time(TIME, v, 5e-6, 40e-6, 1.2, 0.4e-3)
+    assert abs(settle - TAU * math.log(500)) < DT
+
+
+def test_settle_time_never_outside():
+    assert measure.settle_time(TIME, np.full(TIME.size, 1.0), 5e-6, 40e-6, 1.0001, 0.4e-3) == (0.0, True)
+
+
+def test_settle_time_ends_outside():
+    v = first_order(TIME, 5e-6, 1.0, 1.2, TAU)
+    settle, settled = measure.settle_time(TIME, v, 5e-6, 40e-6, 1.21, 0.4e-3)
+    assert not settled
+    assert settle == pytest.approx(35e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("v_start, v_final", [(1.0, 1.2), (1.2, 1.0)])
+def test_tail_time_constant_first_order(v_start, v_final):
+    noise = np.random.default_rng(7).normal(0.0, 10e-6, TIME.size)
+    v = first_order(TIME, 5e-6, v_start, v_final, TAU) + noise
+    tau = measure.tail_time_constant(TIME, v, 5e-6, 40e-6, v_final, 0.4e-3)
+    assert tau == pytest.approx(TAU, rel=0.02)
+
+
+def test_tail_time_constant_fit_span():
+    # Slewing above 30 tolerances and a noise floor below 2 must not enter the fit
+    tol = 0.4e-3
+    age = np.clip(TIME - 5e-6, 0, None)
+    knee = 0.5e-6 * math.log(0.2 / (30 * tol))
+    error = np.where(age < knee, 0.2 * np.exp(-age / 0.5e-6), 30 * tol * np.exp(-(age - knee) / TAU))
+    floor = np.random.default_rng(3).uniform(-1.5 * tol, 1.5 * tol, TIME.size)
+    error = np.where(error < 2 * tol, floor, error)
+    tau = measure.tail_time_constant(TIME, 1.0 - error, 5e-6, 40e-6, 1.0, tol)
+    assert tau == pytest.approx(TAU, rel=0.02)
+
+
+def test_tail_time_constant_too_few_samples():
+    time = np.arange(0.0, 40e-6, 2e-6)
+    v = first_order(time, 0.0, 1.0, 1.2, TAU)
+    with pytest.raises(MeasureError, match="need 5"):
+        measure.tail_time_constant(time, v, 0.0, 38e-6, 1.2, 0.4e-3)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("pole2", [2e6, 10e6])
+def test_phase_margin_two_pole(pole2):
+    h, margin, f_unity = two_pole_loop(FREQ, 1e4, 1e3, pole2)
+    pm, unity = measure.phase_margin(FREQ, h)
+    assert pm == pytest.approx(margin, abs=0.2)
+    assert unity == pytest.approx(f_unity, rel=2e-3)
+
+
+def test_phase_margin_negative_past_180():
+    # Three equal poles: phase -3 atan(f/p), |A| = 1 at f = p sqrt(A0^(2/3) - 1)
+    loop = 1e3 / (1 + 1j * FREQ / 1e5) ** 3
+    f_unity = 1e5 * math.sqrt(1e3 ** (2 / 3) - 1)
+    margin = 180 - 3 * math.degrees(math.atan(f_unity / 1e5))
+    pm, unity = measure.phase_margin(FREQ, loop / (1 + loop))
+    assert margin < -70
+    assert pm == pytest.approx(margin, abs=0.2)
+    assert unity == pytest.approx(f_unity, rel=2e-3)
+
+
+def test_phase_margin_starts_below_one():
+    loop = 0.5 / (1 + 1j * FREQ / 1e3)
+    h = loop / (1 + loop)
+    with pytest.raises(MeasureError, match="starts below"):
+        measure.phase_margin(FREQ, h)
+
+
+def test_phase_margin_never_crosses():
+    h, _, _ = two_pole_loop(FREQ[:300], 1e4, 1e3, 1e6)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(FREQ[:300], h)
+
+
+# ----------------------------------------------------------------------------
+# Mean current
+# ----------------------------------------------------------------------------
+def test_mean_current_ramp_between_samples():
+    time = np.linspace(0.0, 10e-6, 11)
+    current = -5e-6 - 1.0 * time
+    mean = measure.mean_current(time, current, 2.5e-6, 7.5e-6)
+    assert mean == pytest.approx(-5e-6 - 5e-6, rel=1e-12)
+
+
+def test_mean_current_weights_by_time():
+    # Dense samples on the high part would pull a plain average to 9 uA
+    time = np.concatenate((np.linspace(0.0, 1e-6, 101), [5e-6, 10e-6]))
+    current = np.where(time <= 1e-6, 10e-6, 0.0)
+    current[101] = 0.0
+    mean = measure.mean_current(time, current, 0.0, 10e-6)
+    expected = (10e-6 * 1e-6 + 0.5 * 10e-6 * 4e-6) / 10e-6
+    assert mean == pytest.approx(expected, rel=1e-12)
+
+
+def test_mean_current_outside_data():
+    with pytest.raises(MeasureError):
+        measure.mean_current(TIME, np.zeros(TIME.size), 10e-6, 50e-6)
+
+
+# ----------------------------------------------------------------------------
+# Bench transfer
+# ----------------------------------------------------------------------------
+def make_transfer(folder, slope_wide, slope_high, bow=0.0):
+    wide_t = np.arange(-40.0, 126.0, 5.0)
+    high_t = np.arange(0.0, 71.0, 5.0)
+    wide_v = 0.4 + slope_wide * (wide_t + 40) + bow * wide_t * (wide_t - 100)
+    high_v = 0.3 + slope_high * high_t
+    write_wrdata(folder / "transfer_wide.txt", wide_t, wide_v, 0.8e-6 + 1e-9 * wide_t)
+    write_wrdata(folder / "transfer_high.txt", high_t, high_v, 2.0e-6 - 1e-9 * high_t)
+    return wide_v, high_v
+
+
+def test_transfer(tmp_path, capsys):
+    wide_v, high_v = make_transfer(tmp_path, 1.8e-3, 1.8e-3 * 7 / 3 * 1.02, bow=1e-7)
+    figures = run_bench("transfer", tmp_path, capsys)
+
+    assert figures["slope_wide_mv_k"] == pytest.approx(1.8, rel=1e-5)
+    assert figures["slope_high_mv_k"] == pytest.approx(4.2 * 1.02, rel=1e-5)
+    assert figures["residual_wide_c"] == pytest.approx(5600 * 1e-7 / 1.8e-3, rel=1e-4)
+    assert figures["residual_high_gain_c"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["ratio_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["vout_min_v"] == pytest.approx(min(wide_v.min(), high_v.min()), abs=1e-6)
+    assert figures["vout_max_v"] == pytest.approx(max(wide_v.max(), high_v.max()), abs=1e-6)
+    assert figures["core_min_ua"] == pytest.approx(0.76, rel=1e-5)
+
+
+def test_transfer_swapped_slopes(tmp_path, capsys):
+    make_transfer(tmp_path, 1.8e-3 * 7 / 3 * 1.02, 1.8e-3)
+    figures = run_bench("transfer", tmp_path, capsys)
+    assert figures["ratio_error_pct"] == pytest.approx(100 * (1 / (7 / 3) ** 2 / 1.02 - 1), abs=1e-3)
+    assert figures["ratio_error_pct"] < -80
+
+
+def test_transfer_narrow_sweep(tmp_path, capsys):
+    make_transfer(tmp_path, 1.8e-3, 4.2e-3)
+    data = np.loadtxt(tmp_path / "transfer_wide.txt")
+    write_wrdata(tmp_path / "transfer_wide.txt", data[:-1, 0], data[:-1, 1], data[:-1, 3])
+    assert "not inside" in fails("transfer", tmp_path, capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench range_step
+# ----------------------------------------------------------------------------
+RANGE_PARAMS = {
+    "t_to_high": 5e-6, "t_to_wide": 35e-6, "t_stop": 65e-6,
+    "v_high_final": 1.1, "v_wide_final": 0.8,
+    "slope_wide": 1.8e-3, "slope_high": 4.2e-3,
+}
+
+
+def make_range_step(folder, tau_high, tau_wide, **changes):
+    params = dict(RANGE_PARAMS, **changes)
+    time = np.arange(0.0, 65e-6 + DT / 2, DT)
+    v = first_order(time, 5e-6, 0.8, 1.1, tau_high)
+    back = first_order(time, 35e-6, v[np.searchsorted(time, 35e-6)], 0.8, tau_wide)
+    v = np.where(time < 35e-6, v, back)
+    write_wrdata(folder / "range_step.txt", time, v)
+    write_params(folder / "range_step.params", params)
+
+
+def settle_expected(tau, step, tol):
+    return tau * math.log(step / tol) * 1e6
+
+
+@pytest.mark.parametrize("tau_high, tau_wide", [(2e-6, 1e-6), (1e-6, 2e-6)])
+def test_range_step(tmp_path, capsys, tau_high, tau_wide):
+    make_range_step(tmp_path, tau_high, tau_wide)
+    figures = run_bench("range_step", tmp_path, capsys)
+
+    to_high = settle_expected(tau_high, 0.3, 0.2 * 4.2e-3)
+    to_wide = settle_expected(tau_wide, 0.3, 0.2 * 1.8e-3)
+    assert figures["settle_to_high_us"] == pytest.approx(to_high, abs=0.01)
+    assert figures["settle_to_wide_us"] == pytest.approx(to_wide, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(max(to_high, to_wide), abs=0.01)
+    assert figures["tail_tau_us"] == pytest.approx(2.0, rel=0.02)
+    assert figures["settled"] == 1
+
+
+def test_range_step_unsettled(tmp_path, capsys):
+    make_range_step(tmp_path, 2e-6, 1e-6, v_high_final=1.11)
+    figures = run_bench("range_step", tmp_path, capsys)
+    assert figures["settled"] == 0
+    assert figures["settle_to_high_us"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["tail_tau_us"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_range_step_unsettled_second(tmp_path, capsys):
+    make_range_step(tmp_path, 2e-6, 1e-6, v_wide_final=0.79)
+    figures = run_bench("range_step", tmp_path, capsys)
+    assert figures["settled"] == 0
+    assert figures["settle_to_wide_us"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["tail_tau_us"] == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("key", sorted(RANGE_PARAMS))
+def test_range_step_missing_key(tmp_path, capsys, key):
+    make_range_step(tmp_path, 2e-6, 1e-6)
+    params = dict(RANGE_PARAMS)
+    del params[key]
+    write_params(tmp_path / "range_step.params", params)
+    assert key in fails("range_step", tmp_path, capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench stability
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("pole_wide, pole_high", [(2e6, 10e6), (10e6, 2e6)])
+def test_stability(tmp_path, capsys, pole_wide, pole_high):
+    h_wide, pm_wide, f_wide = two_pole_loop(FREQ, 1e4, 1e3, pole_wide)
+    h_high, pm_high, f_high = two_pole_loop(FREQ, 1e4, 1e3, pole_high)
+    write_wrdata(tmp_path / "stability_wide.txt", FREQ, h_wide)
+    write_wrdata(tmp_path / "stability_high.txt", FREQ, h_high)
+    figures = run_bench("stability", tmp_path, capsys)
+
+    assert figures["phase_margin_wide_deg"] == pytest.approx(pm_wide, abs=0.2)
+    assert figures["phase_margin_high_deg"] == pytest.approx(pm_high, abs=0.2)
+    assert figures["phase_margin_deg"] == pytest.approx(min(pm_wide, pm_high), abs=0.2)
+    assert figures["unity_wide_khz"] == pytest.approx(f_wide / 1e3, rel=2e-3)
+    assert figures["unity_high_khz"] == pytest.approx(f_high / 1e3, rel=2e-3)
+
+
+def test_stability_real_columns(tmp_path, capsys):
+    h, _, _ = two_pole_loop(FREQ, 1e4, 1e3, 2e6)
+    write_wrdata(tmp_path / "stability_wide.txt", FREQ, h.real)
+    write_wrdata(tmp_path / "stability_high.txt", FREQ, h)
+    assert "columns" in fails("stability", tmp_path, capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench idd
+# ----------------------------------------------------------------------------
+IDD_PARAMS = {"wide_from": 20e-6, "wide_to": 40e-6, "high_from": 70e-6, "high_to": 90e-6}
+
+
+@pytest.mark.parametrize("wide, high", [(12e-6, 30e-6), (30e-6, 12e-6)])
+def test_idd(tmp_path, capsys, wide, high):
+    time = np.linspace(0.0, 100e-6, 1001)
+    current = np.where(time < 50e-6, -wide, -high)
+    current[time < 5e-6] = -1e-3
+    write_wrdata(tmp_path / "idd.txt", time, current)
+    write_params(tmp_path / "idd.params", IDD_PARAMS)
+    figures = run_bench("idd", tmp_path, capsys)
+
+    assert figures["idd_wide_ua"] == pytest.approx(wide * 1e6, rel=1e-6)
+    assert figures["idd_high_ua"] == pytest.approx(high * 1e6, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(30.0, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Bench power_up
+# ----------------------------------------------------------------------------
+POWER_PARAMS = {
+    "t_ramp_end": 10e-6, "t_stop": 60e-6, "v_wide_final": 0.9, "v_high_final": 1.2,
+    "slope_wide": 1.8e-3, "slope_high": 4.2e-3,
+}
+
+
+def make_power_up(folder, tau_wide, tau_high, v_wide_end=None):
+    time = np.arange(0.0, 60e-6 + DT / 2, DT)
+    wide = first_order(time, 10e-6, 0.0, 0.9 if v_wide_end is None else v_wide_end, tau_wide)
+    high = first_order(time, 10e-6, 0.0, 1.2, tau_high)
+    write_wrdata(folder / "power_up_wide.txt", time, wide)
+    write_wrdata(folder / "power_up_high.txt", time, high)
+    write_params(folder / "power_up.params", POWER_PARAMS)
+
+
+@pytest.mark.parametrize("tau_wide, tau_high", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_power_up(tmp_path, capsys, tau_wide, tau_high):
+    make_power_up(tmp_path, tau_wide, tau_high)
+    figures = run_bench("power_up", tmp_path, capsys)
+
+    settle_wide = settle_expected(tau_wide, 0.9, 1.8e-3)
+    settle_high = settle_expected(tau_high, 1.2, 4.2e-3)
+    assert figures["settle_wide_us"] == pytest.approx(settle_wide, abs=0.01)
+    assert figures["settle_high_us"] == pytest.approx(settle_high, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(max(settle_wide, settle_high), abs=0.01)
+    assert figures["settled"] == 1
+
+
+def test_power_up_dead_core(tmp_path, capsys):
+    # The dead core is flat at its own last value, so only the DC target catches it
+    make_power_up(tmp_path, 1e-6, 1e-6, v_wide_end=0.05)
+    figures = run_bench("power_up", tmp_path, capsys)
+    assert figures["settled"] == 0
+    assert figures["settle_us"] == pytest.approx(50.0, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Bench supply
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("delta_wide, delta_high", [(1.8e-3, -2.1e-3), (-3.6e-3, 2.1e-3)])
+def test_supply(tmp_path, capsys, delta_wide, delta_high):
+    write_params(tmp_path / "supply.params", {
+        "v_wide_lo": 1.5, "v_wide_hi": 1.5 + delta_wide,
+        "v_high_lo": 1.4, "v_high_hi": 1.4 + delta_high,
+        "slope_wide": 1.8e-3, "slope_high": 4.2e-3,
+    })
+    figures = run_bench("supply", tmp_path, capsys)
+
+    shift_wide = abs(delta_wide) / 1.8e-3
+    shift_high = abs(delta_high) / 4.2e-3
+    assert figures["shift_wide_c"] == pytest.approx(shift_wide, rel=1e-5)
+    assert figures["shift_high_c"] == pytest.approx(shift_high, rel=1e-5)
+    assert figures["shift_c"] == pytest.approx(max(shift_wide, shift_high), rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Bad input through the command line
+# ----------------------------------------------------------------------------
+def test_missing_file(tmp_path, capsys):
+    make_transfer(tmp_path, 1.8e-3, 4.2e-3)
+    (tmp_path / "transfer_high.txt").unlink()
+    assert "transfer_high.txt" in fails("transfer", tmp_path, capsys)
+
+
+def test_text_token(tmp_path, capsys):
+    make_power_up(tmp_path, 1e-6, 1e-6)
+    path = tmp_path / "power_up_high.txt"
+    path.write_text(path.read_text() + " 6.1e-05 error\n")
+    assert "not a number" in fails("power_up", tmp_path, capsys)
+
+
+def test_wrong_column_count(tmp_path, capsys):
+    make_range_step(tmp_path, 2e-6, 1e-6)
+    path = tmp_path / "range_step.txt"
+    lines = path.read_text().splitlines()
+    lines[100] += " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    assert "3 columns" in fails("range_step", tmp_path, capsys)
+
+
+def test_nan_value(tmp_path, capsys):
+    time = np.linspace(0.0, 100e-6, 101)
+    current = np.full(time.size, -10e-6)
+    current[50] = np.nan
+    write_wrdata(tmp_path / "idd.txt", time, current)
+    write_params(tmp_path / "idd.params", IDD_PARAMS)
+    assert "not finite" in fails("idd", tmp_path, capsys)
+
+
+def test_nan_param(tmp_path, capsys):
+    make_power_up(tmp_path, 1e-6, 1e-6)
+    write_params(tmp_path / "power_up.params", dict(POWER_PARAMS, v_high_final=float("nan")))
+    assert "not finite" in fails("power_up", tmp_path, capsys)
+
+
+def test_missing_supply_key(tmp_path, capsys):
+    write_params(tmp_path / "supply.params", {"v_wide_lo": 1.5, "v_wide_hi": 1.5})
+    assert "v_high_lo" in fails("supply", tmp_path, capsys)
+
+
+def test_unknown_bench(tmp_path, capsys):
+    assert "unknown bench" in fails("transfers", tmp_path, capsys)
+
+
+def test_no_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["supply"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Module entry
+# ----------------------------------------------------------------------------
+def run_module(args, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "montane.measure", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_module_reads_signoff_dir(tmp_path):
+    write_params(tmp_path / "supply.params", {
+        "v_wide_lo": 1.5, "v_wide_hi": 1.5036, "v_high_lo": 1.4, "v_high_hi": 1.4021,
+        "slope_wide": 1.8e-3, "slope_high": 4.2e-3,
+    })
+    result = run_module(["supply"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["shift_wide_c = 2", "shift_high_c = 0.5", "shift_c = 2"]
+
+
+def test_module_dir_overrides_signoff_dir(tmp_path):
+    (tmp_path / "empty").mkdir()
+    write_params(tmp_path / "supply.params", {"v_wide_lo": 1.5})
+    result = run_module(["supply", str(tmp_path)], tmp_path / "empty")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip().splitlines() == [f"measure: {tmp_path / 'supply.params'}: no value for v_wide_hi"]
