@@ -43,8 +43,8 @@ M1_HIGH     = tuple(f"XM1{unit}" for unit in "efghijkl")
 M1_SWITCH   = ("XTN", "XTP", "XTD")
 IC_SCALE    = 4
 
-# signoff sim exits 1 when a specification row is missed; the figures are
-# still printed, so that exit code alone is not a failed run.
+# signoff sim exits 1 when a specification row is missed. The figures are
+# still printed then, so that exit code alone is not a failed run.
 SIM_OK_RC   = (0, 1)
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -244,7 +244,9 @@ def run_variant(variant, out_dir, corner):
         raise BudgetError(f"{variant}: cannot start {SIGNOFF} ({error})") from None
     log.write_text(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}")
     if done.returncode not in SIM_OK_RC:
-        raise BudgetError(f"{variant}: signoff sim exit {done.returncode}, see {log}")
+        said = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        last = f" ({said[-1].strip()})" if said else ""
+        raise BudgetError(f"{variant}: signoff sim exit {done.returncode}{last}, see {log}")
     try:
         return figure(done.stdout, FIGURE, BENCH, corner)
     except BudgetError as error:
@@ -290,22 +292,23 @@ def budget(results, a_wide, a_high, corner):
          f"closed form, a = {a_wide:.3g} / {a_high:.3g}"),
         ("moderate inversion N1/N2", base - results["n12_low_ic"], True,
          f"baseline minus n12_low_ic, N1/N2 w and ng x{IC_SCALE}"),
-        ("M1 with VTS = VTD", base - results["m1_bypassed"], True,
-         "baseline minus m1_bypassed, M1 replaced by 1 mohm"),
-        ("M1 range switching", base - results["m1_fixed"], False,
+        ("M1 range switching", base - results["m1_fixed"], True,
          "baseline minus m1_fixed, units e to l removed"),
+        ("M1 bypassed, VTS = VTD", base - results["m1_bypassed"], False,
+         "baseline minus m1_bypassed, M1 replaced by 1 milliohm"),
     ]
     summed = sum(pct for _, pct, use, _ in rows if use)
     rows.append(("residual", base - summed, False, "baseline minus the summed terms"))
     rows.append(("baseline", base, False, f"{BENCH} bench {FIGURE} at {corner}"))
     notes = [
-        "The summed terms are the triode, N1/N2 and M1 rows.",
-        "M1 range switching is part of M1's term and is not summed.",
-        "m1_bypassed ties VTS to VTD through Rbypass vtd vts 1m, so its ratio is",
-        "that of VOUT = VTD, which carries the threshold of N3 and N4 in place of m.",
-        f"n12_low_ic lowers the inversion coefficient of N1/N2 to 1/{IC_SCALE}, not to zero.",
-        "The residual holds n_s, the rest of both and the cross terms.",
-        "The bench runs without mismatch, so N4 mismatch is not in any row.",
+        "The summed terms are the triode, N1/N2 and M1 range switching rows.",
+        "m1_bypassed puts Rbypass vtd vts 1m in place of M1, so VOUT follows",
+        "VTD = VT + Vov and both slopes take the threshold drift of N3 and N4",
+        "in place of m(T). That row is therefore not M1's term and is not summed.",
+        f"n12_low_ic divides the inversion coefficient of N1/N2 by {IC_SCALE}, so its",
+        "row is only part of the moderate-inversion term.",
+        "The residual holds n_s, M1 with four units in both ranges and cross terms.",
+        "The bench runs without mismatch, so N4 mismatch is in no row.",
     ]
     return rows, notes
 
@@ -313,7 +316,7 @@ def budget(results, a_wide, a_high, corner):
 def print_table(rows, notes, results, out=sys.stdout):
     out.write(f"{'term':<26}{'pct':>8}   from\n")
     for name, pct, use, source in rows:
-        mark = "" if use or name in ("residual", "baseline") else "  (not summed)"
+        mark = "" if use or name in ("residual", "baseline") else ", not summed"
         out.write(f"{name:<26}{pct:>+8.2f}   {source}{mark}\n")
     out.write(f"\n{'variant':<26}{FIGURE:>16}\n")
     for name in VARIANTS:
