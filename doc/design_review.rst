@@ -1,0 +1,120 @@
+.. ============================================================================
+.. design_review.rst   review findings and the runs that cover them
+.. ============================================================================
+
+=========================
+Montane-therm design review
+=========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. Each finding below gives the failing case, its
+severity, the fix and the test or run that covers it. Benches are named as in
+signoff/montane_therm.toml, and a run at every corner is
+``signoff run signoff/montane_therm.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Without the slope factor n_s of N3 and N4 the wide slope comes out at
+       2.2 mV/K at a = 5.4, above the gain window, and the high-gain output
+       passes 1.70 V.
+     - serious
+     - The transfer carries n_s. The N3/N4 ratio a was set from simulation,
+       4.76 wide and 11.1 high gain. n_s is fitted from a sweep of the N3/N4
+       device at each corner and temperature (design notes, section 2).
+     - transfer at every corner (gain_typical, window_low, window_high) and
+       ``make gmid``
+   * - DR2
+     - The mirror ratio into the VTD leg scales a, so 40 um2 mirror devices
+       give an untrimmed 3 sigma of 10 to 12.6 C.
+     - serious
+     - The ref, g12 and VTD mirror devices are 361 um2 each in strong
+       inversion.
+     - spread, 30 fixed seeds at typical, mean and 3 sigma in the README
+   * - DR3
+     - The 3 sigma budget filled the 8 C row and left nothing for the mean or
+       the uncertainty of a 30-sample estimate.
+     - serious
+     - N1/N2 units are 720 um2 each. The row is judged as mean plus and minus
+       3 sigma.
+     - spread, mean and 3 sigma in the README
+   * - DR4
+     - The slope-ratio terms did not close. Moderate inversion of N1/N2, the
+       triode term, n_s and M1's term reached 6.4 %, and M1 units switched
+       like N4 moved the wrong way.
+     - serious
+     - N1 stays below an inversion coefficient of 0.01. M1 is a unit array
+       with 4 units in the wide range and 12 in the high-gain range, so its
+       current density moves less than the branch current.
+     - transfer's ratio_error_pct at every corner and ``make ratio-budget``,
+       which prints each term from the transfer deck with one change each
+   * - DR5
+     - With 2 pF on VTD and 0.5 to 1.3 uA the 0.2 C settling takes 19 to
+       22 us.
+     - serious
+     - The disabled N4 units are switched off at the gate, N3 and N4 together
+       hold 310 um2, and the settling is simulated on the closed loop.
+     - range_step at 0 and 70 C at every corner, with the fitted tail time
+       constant
+   * - DR6
+     - The buffer leg of the mirror had no select input, so the buffer
+       current would follow the core current by 2.5 times.
+     - minor
+     - The buffer leg is five 1/20 units, three of them cut off by series
+       switches in the high-gain range.
+     - idd in both ranges, stability in both ranges
+   * - DR7
+     - The high-gain targets were scaled by G instead of derived.
+     - minor
+     - The high-gain figures are taken from simulation.
+     - transfer and idd
+   * - DR8
+     - Start-up leakage into g12 bends the transfer at 125 C.
+     - minor
+     - The injectors sit at a gate voltage of VSS against sources at g12 and
+       VTD once the core runs.
+     - transfer prints startup_leak_na over the wide sweep at every corner
+
+2. Cases from the second review
+===============================
+
+Two further cases were found by reading the plan and the specification. The
+table below gives their state in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A core that never starts leaves VOUT flat near 0 V. Measured against
+       the transient's own end value, both power-up rows pass.
+     - serious
+     - The power-up benches measure settling against the running-core VOUT
+       from an operating point at the same corner, temperature and range, in
+       both ranges. A run that ends outside the 1 C band reports the whole
+       window, which fails the row.
+     - power_up_fast and power_up_slow, and the planted fault
+       startup_pullup_off, which the power_up_fast row catches
+   * - R2
+     - trim_wide is judged in the configuration of kind models, which
+       simulates the schematic core, so a wrongly drawn N3 or N4 would pass.
+     - serious
+     - Not built yet. The core's layout, a configuration of kind analog for
+       ptat_core and a transfer bench on the extracted core come with the
+       layout.
+     - listed in signoff/pending (ptat_core_extracted)
