@@ -30,7 +30,7 @@ echo "slope_wide = $&s" >> power_up.params
 op
 let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
 echo "v_wide_final = $&v(VOUT)" >> power_up.params
-echo "core_wide_ua = $&core"
+echo "core_wide_ua = $&core" >> power_up.params
 save v(VOUT)
 tran 200n 1.06m uic
 wrdata power_up_wide.txt v(VOUT)
@@ -44,7 +44,7 @@ echo "slope_high = $&s" >> power_up.params
 op
 let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
 echo "v_high_final = $&v(VOUT)" >> power_up.params
-echo "core_high_ua = $&core"
+echo "core_high_ua = $&core" >> power_up.params
 save v(VOUT)
 tran 200n 1.06m uic
 wrdata power_up_high.txt v(VOUT)

@@ -13,6 +13,7 @@ import numpy as np
 SLOPE_RATIO      = 7.0 / 3.0    # slope_high / slope_wide, from the N4 unit counts
 RANGE_STEP_TOL_K = 0.2
 POWER_UP_TOL_K   = 1.0
+CORE_RUNNING_UA  = 0.1          # least core current of a running operating point
 
 
 class MeasureError(Exception):
@@ -359,9 +360,15 @@ def bench_power_up(folder):
     """Settling from the supply ramp's end against the running DC output."""
     wide = _real(folder, "power_up_wide.txt", 1)
     high = _real(folder, "power_up_high.txt", 1)
-    keys = ["t_ramp_end", "t_stop", "v_wide_final", "v_high_final", "slope_wide", "slope_high"]
-    t_ramp_end, t_stop, v_wide, v_high, slope_wide, slope_high = \
+    keys = ["t_ramp_end", "t_stop", "v_wide_final", "v_high_final", "slope_wide", "slope_high",
+            "core_wide_ua", "core_high_ua"]
+    t_ramp_end, t_stop, v_wide, v_high, slope_wide, slope_high, core_wide, core_high = \
         _load_params(folder, "power_up.params", keys)
+
+    # A dead operating point would make a dead transient look settled.
+    for name, core in (("core_wide_ua", core_wide), ("core_high_ua", core_high)):
+        if abs(core) < CORE_RUNNING_UA:
+            raise MeasureError(f"{name} = {core:g}: the reference operating point has no core current")
 
     tol_wide = POWER_UP_TOL_K * _nonzero(slope_wide, "slope_wide")
     tol_high = POWER_UP_TOL_K * _nonzero(slope_high, "slope_high")
@@ -373,6 +380,8 @@ def bench_power_up(folder):
         ("settle_wide_us", 1e6 * settle_wide),
         ("settle_high_us", 1e6 * settle_high),
         ("settled",        int(settled_wide and settled_high)),
+        ("core_wide_ua",   core_wide),
+        ("core_high_ua",   core_high),
     ]
 
 

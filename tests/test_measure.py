@@ -480,7 +480,7 @@ def test_idd(tmp_path, capsys, wide, high):
 # ----------------------------------------------------------------------------
 POWER_PARAMS = {
     "t_ramp_end": 10e-6, "t_stop": 60e-6, "v_wide_final": 0.9, "v_high_final": 1.2,
-    "slope_wide": 1.8e-3, "slope_high": 4.2e-3,
+    "slope_wide": 1.8e-3, "slope_high": 4.2e-3, "core_wide_ua": 0.9, "core_high_ua": 2.4,
 }
 
 
@@ -512,6 +512,14 @@ def test_power_up_dead_core(tmp_path, capsys):
     figures = run_bench("power_up", tmp_path, capsys)
     assert figures["settled"] == 0
     assert figures["settle_us"] == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("key", ["core_wide_ua", "core_high_ua"])
+def test_power_up_dead_reference(tmp_path, capsys, key):
+    # Both the operating point and the transient dead would otherwise pass
+    make_power_up(tmp_path, 1e-6, 1e-6)
+    write_params(tmp_path / "power_up.params", dict(POWER_PARAMS, **{key: 1e-6}))
+    assert "no core current" in fails("power_up", tmp_path, capsys)
 
 
 # ----------------------------------------------------------------------------
