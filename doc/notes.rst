@@ -17,6 +17,10 @@ source VTS is the output that the buffer takes. VTS is therefore the gate
 voltage of the N4 array less the gate voltage of M1, both at the loop current.
 RANGE switches N4 units 4 to 7 at their gates and M1 units 5 to 12.
 
+The buffer's input is VTS, the source of M1, and not VTD itself. VTD still
+carries the threshold of N4 and reaches 2.4 V in the high-gain range, outside
+the 0.30 to 1.70 V output window.
+
 The mirror ratios into the three core branches agree to 1e-4 over -40 to 125 C,
 and VD3 follows Vt ln 8 within -0.4 % and +1.1 % over the same span (scratch
 DC sweep of core, mirror and start-up at tt).
