@@ -19,8 +19,8 @@ XLOAD  VOUT VDD 0         adc_load
 
 .control
 * Nominal line, from signoff sim transfer --corner tt
-let vnom27    = 0.714686
-let slope_nom = 1.685976e-3
+let vnom27    = 0.562206
+let slope_nom = 1.734189e-3
 
 save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
 op

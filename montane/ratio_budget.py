@@ -38,8 +38,8 @@ N3          = "XN3"
 N4_ALWAYS   = ("XN4a", "XN4b", "XN4c")
 N4_WIDE     = ("XN4d", "XN4e", "XN4f", "XN4g")
 N12         = ("XN1",) + tuple(f"XN2{unit}" for unit in "abcdefgh")
-M1_ALL      = tuple(f"XM1{unit}" for unit in "abcdefghijkl")
-M1_HIGH     = tuple(f"XM1{unit}" for unit in "efghijkl")
+M1_PREFIX   = "XM1"
+M1_HIGH_NET = "g1h"          # gate net of the M1 units enabled in the high-gain range only
 M1_SWITCH   = ("XTN", "XTP", "XTD")
 IC_SCALE    = 4
 
@@ -160,17 +160,31 @@ def insert_before_end(text, line, end=CORE_END):
 # ----------------------------------------------------------------------------
 # Variants
 # ----------------------------------------------------------------------------
+def m1_units(text):
+    """Instance names of all M1 units and of the high-gain-only ones."""
+    units, high = [], []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].upper().startswith(M1_PREFIX):
+            units.append(tokens[0])
+            if len(tokens) > 2 and tokens[2] == M1_HIGH_NET:
+                high.append(tokens[0])
+    if not units or not high or len(high) == len(units):
+        raise BudgetError(f"M1 units: {len(units)} in all, {len(high)} high-gain only")
+    return tuple(units), tuple(high)
+
+
 def _baseline(text):
     return text
 
 
 def _m1_bypassed(text):
-    text = delete_devices(text, M1_ALL + M1_SWITCH)
+    text = delete_devices(text, m1_units(text)[0] + M1_SWITCH)
     return insert_before_end(text, "Rbypass vtd vts 1m   $ M1 removed, VTS tied to VTD")
 
 
 def _m1_fixed(text):
-    return delete_devices(text, M1_HIGH + M1_SWITCH)
+    return delete_devices(text, m1_units(text)[1] + M1_SWITCH)
 
 
 def _n12_low_ic(text):
@@ -293,7 +307,7 @@ def budget(results, a_wide, a_high, corner):
         ("moderate inversion N1/N2", base - results["n12_low_ic"], True,
          f"baseline minus n12_low_ic, N1/N2 w and ng x{IC_SCALE}"),
         ("M1 range switching", base - results["m1_fixed"], True,
-         "baseline minus m1_fixed, units e to l removed"),
+         "baseline minus m1_fixed, high-gain-only units removed"),
         ("M1 bypassed, VTS = VTD", base - results["m1_bypassed"], False,
          "baseline minus m1_bypassed, M1 replaced by 1 milliohm"),
     ]
@@ -307,7 +321,7 @@ def budget(results, a_wide, a_high, corner):
         "in place of m(T). That row is therefore not M1's term and is not summed.",
         f"n12_low_ic divides the inversion coefficient of N1/N2 by {IC_SCALE}, so its",
         "row is only part of the moderate-inversion term.",
-        "The residual holds n_s, M1 with four units in both ranges and cross terms.",
+        "The residual holds n_s, M1 with its wide-range units alone in both ranges and cross terms.",
         "The bench runs without mismatch, so N4 mismatch is in no row.",
     ]
     return rows, notes

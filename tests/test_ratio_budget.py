@@ -170,9 +170,23 @@ def test_variants_on_project_core():
     text = (ROOT / "ip" / "ptat_core.spice").read_text()
     fixed = rb.apply_variant("m1_fixed", text)
     bypassed = rb.apply_variant("m1_bypassed", text)
-    for name in rb.M1_HIGH + rb.M1_SWITCH:
+    units, high = rb.m1_units(text)
+    assert 0 < len(high) < len(units)
+    for name in high + rb.M1_SWITCH:
         assert not any(line.split()[:1] == [name] for line in fixed.splitlines())
     assert not any(line.split()[:1] and line.split()[0].startswith("XM1")
                    for line in bypassed.splitlines())
     assert "Rbypass vtd vts 1m" in bypassed
     assert rb.apply_variant("baseline", text) == text
+
+
+def test_m1_units_split_by_gate():
+    text = ("XM1a vtd vtd vts vts sg13_hv_nmos w=1u l=1u\n"
+            "XM1b vtd g1h vts vts sg13_hv_nmos w=1u l=1u\n"
+            "XM1c vtd g1h vts vts sg13_hv_nmos w=1u l=1u\n")
+    assert rb.m1_units(text) == (("XM1a", "XM1b", "XM1c"), ("XM1b", "XM1c"))
+
+
+def test_m1_units_missing_raises():
+    with pytest.raises(rb.BudgetError):
+        rb.m1_units("XN3 d3 vtd vss vss sg13_hv_nmos w=1u l=1u\n")
