@@ -30,7 +30,7 @@ signoff/montane_therm.toml, and a run at every corner is
        passes 1.70 V.
      - serious
      - The transfer carries n_s. The N3/N4 ratio a was set from simulation,
-       4.76 wide and 11.1 high gain. n_s is fitted from a sweep of the N3/N4
+       4.21 wide and 9.82 high gain. n_s is fitted from a sweep of the N3/N4
        device at each corner and temperature (design notes, section 2).
      - transfer at every corner (gain_typical, window_low, window_high) and
        ``make gmid``
@@ -45,8 +45,9 @@ signoff/montane_therm.toml, and a run at every corner is
      - The 3 sigma budget filled the 8 C row and left nothing for the mean or
        the uncertainty of a 30-sample estimate.
      - serious
-     - N1/N2 units are 720 um2 each. The row is judged as mean plus and minus
-       3 sigma.
+     - N1/N2 units are 480 um2 each, smaller than the plan's 700 um2 to
+       meet linearity (design notes, section 4). The row is judged as mean
+       plus and minus 3 sigma and is met with 0.7 C of margin.
      - spread, mean and 3 sigma in the README
    * - DR4
      - The slope-ratio terms did not close. Moderate inversion of N1/N2, the
@@ -54,16 +55,16 @@ signoff/montane_therm.toml, and a run at every corner is
        like N4 moved the wrong way.
      - serious
      - N1 stays below an inversion coefficient of 0.01. M1 is a unit array
-       with 4 units in the wide range and 12 in the high-gain range, so its
-       current density moves less than the branch current.
+       with 2 units in the wide range and 14 in the high-gain range, so its
+       current density falls where the branch current rises.
      - transfer's ratio_error_pct at every corner and ``make ratio-budget``,
        which prints each term from the transfer deck with one change each
    * - DR5
      - With 2 pF on VTD and 0.5 to 1.3 uA the 0.2 C settling takes 19 to
        22 us.
      - serious
-     - The disabled N4 units are switched off at the gate, N3 and N4 together
-       hold 310 um2, and the settling is simulated on the closed loop.
+     - The disabled N4 units are switched off at the gate, N3, N4 and the always-on M1
+       units hold 261 um2 of gate on VTD, and the settling is simulated on the closed loop.
      - range_step at 0 and 70 C at every corner, with the fitted tail time
        constant
    * - DR6

@@ -15,7 +15,7 @@ overdrive of VTD is n_s f(a) VD3 with f(a) = a + sqrt(a^2 - a). M1 is
 diode-connected from VTD to the N4 drains with its body on its source, and its
 source VTS is the output that the buffer takes. VTS is therefore the gate
 voltage of the N4 array less the gate voltage of M1, both at the loop current.
-RANGE switches N4 units 4 to 7 at their gates and M1 units 5 to 12.
+RANGE switches N4 units d to g and M1 units c to n at their gates.
 
 The buffer's input is VTS, the source of M1, and not VTD itself. VTD still
 carries the threshold of N4 and reaches 2.4 V in the high-gain range, outside
@@ -23,7 +23,7 @@ the 0.30 to 1.70 V output window.
 
 The mirror ratios into the three core branches agree to 1e-4 over -40 to 125 C,
 and VD3 follows Vt ln 8 within -0.4 % and +1.1 % over the same span (scratch
-DC sweep of core, mirror and start-up at tt).
+DC sweep of core, mirror and start-up at tt, first sizing of section 4).
 
 2. Device fits
 ==============
@@ -80,33 +80,37 @@ This is why the high-gain output sits above the plan (section 4).
 =====================
 
 ``make ratio-budget`` runs the transfer deck at tt with one change each and
-prints the terms below. The run of this design gave a baseline of -0.83 %.
+prints the terms below. Its run on this design gave a baseline of -2.68 %.
 
 ==========================  ========  ==========================================
 Term                        Share     Obtained from
 ==========================  ========  ==========================================
-Triode square law           +3.45 %   closed form, a = 4.76 and 11.1
-Moderate inversion N1/N2    +0.03 %   N1/N2 at a quarter of their IC
-M1 range switching          +4.19 %   M1 units 5 to 12 removed
-Rest                        -8.49 %   n_s with overdrive, M1 at fixed width
+Triode square law           +3.98 %   closed form, a = 4.21 and 9.82
+Moderate inversion N1/N2    +0.29 %   N1/N2 at a quarter of their IC
+M1 range switching          +8.90 %   M1's high-gain-only units removed
+Rest                        -15.84 %  n_s with overdrive, M1 at fixed width
 ==========================  ========  ==========================================
 
+The rest is larger than the plan's -2 % for n_s, because n_s rises with
+overdrive (section 2). The twelve high-gain-only units of M1 make up for it.
 Bypassing M1 with a small resistor does not isolate M1's term, because the
 output then carries the threshold drift of N4. That variant is printed and not
 summed.
 
-4. Open rows
-============
+4. Linearity and output window
+==============================
 
-Two rows of the specification are not met on the schematic. Both stand in
-signoff/pending with their figures from ``signoff run
-signoff/montane_therm.toml``.
+The two-point residual of the wide range and the high-gain output at 70 C were
+the hardest rows. VT of N4 less VT of M1 has no curvature. The bow of the
+residual and the positive 0 K intercept of the output both come from the
+overdrive of N4, which is convex in temperature. A long N3 reduces both, so N3
+takes most of the gate area on VTD, and narrow fingers on N3 and N4 keep that
+area within the settling budget. Narrow fingers on M1 raise its threshold,
+which lowers the high-gain output.
 
-The trimmed residual of the wide range is 2.70 C at tt, 2.47 C at ss_cold and
-3.00 C at ff_hot against 2.0 C. The error is a bow. The gate voltage of M1 in
-weak inversion falls faster with temperature at the hot end, and the bow grows
-with the N4 overdrive. Three sizings were tried (scratch sweeps at tt, whole
-core and mirror):
+The following table lists the sizings tried. Tries 1 to 3 are scratch DC
+sweeps of core, mirror and start-up at tt, and try 4 is the whole circuit
+under ``signoff sim signoff/montane_therm.toml transfer --corner tt``.
 
 =====  ============================================================  ========  ==========  ==========
 Try    Change                                                        Slope     Residual    Output max
@@ -116,14 +120,15 @@ Try    Change                                                        Slope     R
        M1 14.4 um x 3.6 um
 2      N4 and N3 fingers 0.5 um, a = 4.29, M1 W/L = 1 at 10 um       1.35      2.19        1.48
 3      a = 4.76, M1 as 4 units wide and 12 high gain                 1.69      2.70        1.86
+4      fingers 0.2 um, N3 32.6 um long, a = 4.21, M1 as 2 and 14     1.73      1.41        1.66
+       units of 0.15 um fingers, N1/N2 length 1 um
 =====  ============================================================  ========  ==========  ==========
 
-The high-gain output at 70 C reaches 1.86 V at every corner against 1.70 V.
-Its extrapolation to 0 K lies near 0.5 V, against 0.19 V for the wide range,
-because n_s and the mobility terms grow with the 1.3 V overdrive. At the slope
-that the gain row needs, the same three tries gave the output maxima in the
-table above. Meeting both rows needs a lower intercept at high overdrive, not
-a different ratio.
+Try 4 is the design. It departs from three area lines of the architecture's
+mismatch budget. N1/N2 units are 480 um2 instead of 700 um2, the N4 array
+holds 42 um2 instead of 50 um2, and the two wide-range M1 units hold 11 um2.
+The spread row is met with these sizes (README, section 2), with 0.7 C of
+margin on 8 C.
 
 5. Design failures
 ==================
@@ -150,3 +155,13 @@ a different ratio.
     A DC temperature sweep of one point gives scalars, which cannot be indexed,
     and the spread deck failed in every sample. The deck uses an operating
     point at the corner's 27 C.
+
+5.5 Trim residual and high-gain window
+    Tries 1 to 3 of section 4 left the wide residual at 2.2 to 3.7 C or the
+    high-gain output at 1.86 V. The overdrive of N4 bends with temperature and
+    carries a positive intercept. N3 was lengthened on 0.2 um fingers and M1
+    moved to narrow fingers, which met both rows at every corner.
+
+5.6 Narrow M1 units and spread
+    A first cut of try 4 used M1 units of 1.3 um2, and the untrimmed 3 sigma
+    reached 8.3 C. The units were enlarged to 5.3 um2, which gave 7.0 C.

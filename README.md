@@ -30,21 +30,23 @@ The figures below come from `signoff run signoff/montane_therm.toml` on the sche
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| trim_wide, residual after trim (C) | at most 2.0 | 2.70 | 2.47 | 3.00 | missed, pending |
-| trim_high_gain, residual after trim (C) | at most 1.0, stretch | 0.78 | 0.76 | 0.79 | met |
-| slope_ratio, error against 7/3 (%) | -5 to 5 | -0.83 | -1.39 | -0.11 | met |
-| gain_typical, wide slope (mV/K) | 1.65 to 2.05 | 1.686 | | | met |
-| window_low, lowest output (V) | at least 0.30 | 0.606 | 0.608 | 0.605 | met |
-| window_high, highest output (V) | at most 1.70 | 1.858 | 1.858 | 1.862 | missed, pending |
-| range_settling, 0 and 70 C (us) | at most 20 | 13.3 | 13.1 | 11.4 | met |
-| buffer_phase_margin (deg) | at least 60 | 85.3 | 86.7 | 84.7 | met |
-| power_up_fast, -40 and 125 C (us) | at most 50 | 9.6 | 9.0 | 7.6 | met |
+| trim_wide, residual after trim (C) | at most 2.0 | 1.41 | 1.25 | 1.63 | met on the schematic |
+| trim_high_gain, residual after trim (C) | at most 1.0, stretch | 0.52 | 0.51 | 0.53 | met |
+| slope_ratio, error against 7/3 (%) | -5 to 5 | -2.68 | -3.42 | -1.57 | met |
+| gain_typical, wide slope (mV/K) | 1.65 to 2.05 | 1.734 | | | met |
+| window_low, lowest output (V) | at least 0.30 | 0.445 | 0.442 | 0.449 | met |
+| window_high, highest output (V) | at most 1.70 | 1.662 | 1.658 | 1.670 | met |
+| range_settling, 0 and 70 C (us) | at most 20 | 10.9 | 11.1 | 12.4 | met |
+| buffer_phase_margin (deg) | at least 60 | 81.8 | 76.4 | 85.9 | met |
+| power_up_fast, -40 and 125 C (us) | at most 50 | 11.7 | 13.2 | 10.7 | met |
 | power_up_slow, -40 and 125 C (us) | at most 50 | 0 | 0 | 0 | met |
-| supply_shift (C) | at most 1.0 | 0.13 | 0.15 | 0.17 | met |
-| supply_current (uA) | at most 20 | 15.6 | | | met |
+| supply_shift (C) | at most 1.0 | 0.19 | 0.16 | 0.24 | met |
+| supply_current (uA) | at most 20 | 15.5 | | | met |
 | model_agreement (C) | at most 0.3 | | | | not built, pending |
 
-The spread row is taken at tt from 30 fixed-seed mismatch samples. The mean untrimmed error is -1.5 C and 3 sigma is 6.2 C, so mean and 3 sigma span -7.7 to 4.7 C against a limit of 8 C.
+The spread row is taken at tt from 30 fixed-seed mismatch samples. The mean untrimmed error is -0.3 C and 3 sigma is 7.0 C, so mean and 3 sigma span -7.3 to 6.6 C against a limit of 8 C.
+
+trim_wide is specified with the core extracted. The core is not drawn yet, so this figure is the schematic's, and the check on the extracted core stays open in signoff/pending. A power-up figure of 0 us means that the output was already inside its 1 C band when the ramp ended.
 
 The transfer at typical is plotted in doc/transfer_tt.png (from `make sim`).
 
