@@ -2,9 +2,9 @@
 .. design_review.rst   review findings and the runs that cover them
 .. ============================================================================
 
-=========================
+===========================
 Montane-therm design review
-=========================
+===========================
 
 1. Findings on the plan
 =======================

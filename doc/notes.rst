@@ -2,9 +2,9 @@
 .. notes.rst   design notes, device fits and design failures
 .. ============================================================================
 
-=====================
+==========================
 Montane-therm design notes
-=====================
+==========================
 
 1. Core operation
 =================
