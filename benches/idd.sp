@@ -16,6 +16,9 @@ RRNG   rng   RANGE 1k
 XDUT   VDD 0 RANGE VOUT   montane_therm
 XLOAD  VOUT VDD 0         adc_load
 
+* Stand-in for M1's well junction to its VDD ring, which extraction leaves out
+CISO   XDUT.vts VDD   60f
+
 .control
 save i(VSUP) v(VOUT)
 tran 50n 80u

@@ -18,6 +18,9 @@ RRNG   rng   RANGE 1k
 XDUT   VDD 0 RANGE VOUT   montane_therm
 XLOAD  VOUT VDD 0         adc_load
 
+* Stand-in for M1's well junction to its VDD ring, which extraction leaves out
+CISO   XDUT.vts VDD   60f
+
 .control
 echo "t_ramp_end = 10e-6" > power_up.params
 echo "t_stop = 70e-6" >> power_up.params

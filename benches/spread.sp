@@ -17,6 +17,9 @@ RRNG   rng   RANGE 1k
 XDUT   VDD 0 RANGE VOUT   montane_therm
 XLOAD  VOUT VDD 0         adc_load
 
+* Stand-in for M1's well junction to its VDD ring, which extraction leaves out
+CISO   XDUT.vts VDD   60f
+
 .control
 * Nominal line, from signoff sim transfer --corner tt
 let vnom27    = 0.562206

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 # Design values
-SLOPE_RATIO      = 7.0 / 3.0    # slope_high / slope_wide, from the N4 unit counts
+SLOPE_RATIO      = 6.0 / 3.0    # slope_high / slope_wide, from the N4 unit counts
 RANGE_STEP_TOL_K = 0.2
 POWER_UP_TOL_K   = 1.0
 CORE_RUNNING_UA  = 0.1          # least core current of a running operating point

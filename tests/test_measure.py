@@ -338,11 +338,11 @@ def make_transfer(folder, slope_wide, slope_high, bow=0.0):
 
 
 def test_transfer(tmp_path, capsys):
-    wide_v, high_v = make_transfer(tmp_path, 1.8e-3, 1.8e-3 * 7 / 3 * 1.02, bow=1e-7)
+    wide_v, high_v = make_transfer(tmp_path, 1.8e-3, 1.8e-3 * 2 * 1.02, bow=1e-7)
     figures = run_bench("transfer", tmp_path, capsys)
 
     assert figures["slope_wide_mv_k"] == pytest.approx(1.8, rel=1e-5)
-    assert figures["slope_high_mv_k"] == pytest.approx(4.2 * 1.02, rel=1e-5)
+    assert figures["slope_high_mv_k"] == pytest.approx(3.6 * 1.02, rel=1e-5)
     assert figures["residual_wide_c"] == pytest.approx(5600 * 1e-7 / 1.8e-3, rel=1e-4)
     assert figures["residual_high_gain_c"] == pytest.approx(0.0, abs=1e-4)
     assert figures["ratio_error_pct"] == pytest.approx(2.0, abs=1e-3)
@@ -352,10 +352,10 @@ def test_transfer(tmp_path, capsys):
 
 
 def test_transfer_swapped_slopes(tmp_path, capsys):
-    make_transfer(tmp_path, 1.8e-3 * 7 / 3 * 1.02, 1.8e-3)
+    make_transfer(tmp_path, 1.8e-3 * 2 * 1.02, 1.8e-3)
     figures = run_bench("transfer", tmp_path, capsys)
-    assert figures["ratio_error_pct"] == pytest.approx(100 * (1 / (7 / 3) ** 2 / 1.02 - 1), abs=1e-3)
-    assert figures["ratio_error_pct"] < -80
+    assert figures["ratio_error_pct"] == pytest.approx(100 * (1 / 2 ** 2 / 1.02 - 1), abs=1e-3)
+    assert figures["ratio_error_pct"] < -70
 
 
 def test_transfer_narrow_sweep(tmp_path, capsys):
