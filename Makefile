@@ -5,7 +5,7 @@ CONFIG   := signoff/montane_therm.toml
 PYTHON   := python3
 SIM_DIR  := build/signoff/montane_therm.sim.transfer/spec/transfer/tt
 
-.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench clean
+.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench stability-box crossings layout layout-png clean
 
 # ----------------------------------------------------------------------------
 # Main job: transfer at typical, both ranges, with its plot
@@ -21,8 +21,9 @@ sim:
 # ----------------------------------------------------------------------------
 # Test command: unit tests, then the whole sign-off of every configuration
 # ----------------------------------------------------------------------------
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m montane.layout_rules build/gds/ptat_core.gds
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -53,6 +54,23 @@ BENCH  ?= transfer
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Phase margin over process, supply and temperature, table in build/box
+stability-box:
+	$(PYTHON) -m montane.box
+
+# Each block's shortest bench at the corner crossings, table in build/crossings
+crossings:
+	$(PYTHON) -m montane.crossings
+
+# ----------------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/ptat_core.py build/gds/ptat_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_gds.py build/gds/ptat_core.gds doc/ptat_core_layout.png
 
 clean:
 	rm -rf build

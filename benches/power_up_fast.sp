@@ -34,9 +34,9 @@ op
 let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
 echo "v_wide_final = $&v(VOUT)" >> power_up.params
 echo "core_wide_ua = $&core" >> power_up.params
-save v(VOUT)
+save v(VOUT) v(VDD)
 tran 20n 70u uic
-wrdata power_up_wide.txt v(VOUT)
+wrdata power_up_wide.txt v(VOUT) v(VDD)
 
 alterparam rsel = 1
 reset
@@ -48,8 +48,8 @@ op
 let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
 echo "v_high_final = $&v(VOUT)" >> power_up.params
 echo "core_high_ua = $&core" >> power_up.params
-save v(VOUT)
+save v(VOUT) v(VDD)
 tran 20n 70u uic
-wrdata power_up_high.txt v(VOUT)
+wrdata power_up_high.txt v(VOUT) v(VDD)
 .endc
 .end

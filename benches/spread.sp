@@ -2,9 +2,9 @@
 * ============================================================================
 * spread.sp   untrimmed error through the nominal line
 * ============================================================================
-* The nominal line is the wide-range trim line of the typical corner without
-* mismatch (transfer bench at tt). Regenerate both values when the core
-* changes.
+* The nominal line comes from the same netlist in the same run. The kit's
+* mismatch parameters are set to zero after the sample's operating point,
+* and the run is reset, so the nominal follows every change to the circuit.
 .include ip/montane_therm.spice
 .include benches/adc_load.spice
 
@@ -21,15 +21,41 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   60f
 
 .control
-* Nominal line, from signoff sim transfer --corner tt
-let vnom27    = 0.562206
-let slope_nom = 1.734189e-3
-
+* Sample
 save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
 op
-let err = (v(VOUT) - vnom27) / slope_nom
+let vsample = v(VOUT)
+set vsample = "$&vsample"
 let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-echo "error_c = $&err"
+echo "vout_v = $&vsample"
 echo "core_ua = $&core"
+
+* Nominal without mismatch
+alterparam sg13g2_hv_nmos_delvto_mm = 0
+alterparam sg13g2_hv_nmos_factuo_mm = 0
+alterparam sg13g2_hv_nmos_dw_mm     = 0
+alterparam sg13g2_hv_nmos_dl_mm     = 0
+alterparam sg13g2_hv_pmos_delvto_mm = 0
+alterparam sg13g2_hv_pmos_factuo_mm = 0
+alterparam sg13g2_hv_pmos_dw_mm     = 0
+alterparam sg13g2_hv_pmos_dl_mm     = 0
+reset
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+op
+let vnom27 = v(VOUT)
+set vnom27 = "$&vnom27"
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+echo "vout_nominal_v = $&vnom27"
+echo "core_nominal_ua = $&core"
+save v(VOUT)
+dc temp 0 100 100
+let slope_nom = (v(VOUT)[1] - v(VOUT)[0]) / 100
+let slope_mv = 1e3*slope_nom
+echo "slope_nominal_mv_k = $&slope_mv"
+
+* Vectors of earlier analyses stay in their own plots, so the values
+* travel as variables.
+let err = ($vsample - $vnom27) / slope_nom
+echo "error_c = $&err"
 .endc
 .end

@@ -3,6 +3,10 @@
 * transfer.sp   output against temperature in both ranges
 * ============================================================================
 .include ip/montane_therm.spice
+.include ip/range_ctl.spice
+.include ip/mirror_bank.spice
+.include ip/startup.spice
+.include ip/buffer.spice
 .include benches/adc_load.spice
 
 .param rsel = 0

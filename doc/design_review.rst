@@ -119,3 +119,61 @@ table below gives their state in this design.
        ptat_core and a transfer bench on the extracted core come with the
        layout.
      - listed in signoff/pending (ptat_core_extracted)
+
+3. Review of the changed plan
+=============================
+
+The plan for the second design (every device inside the model's range, G of
+6/3, the M1 unit array, the rhigh nulling resistor, the RANGE pull-down and
+Schmitt input, and the kick-back and headroom benches) was reviewed before
+sizing by a reviewer who had only the specification and the plan. The
+reviewer worked the cases below with ngspice decks of the kit's models on the
+proposed core geometry, an ideal current mirror where noted, and a
+representative buffer. The table gives each failing case and the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - After a step from the high-gain to the wide range at -40 C, VTS took
+       20.8 us (tt) and 20.6 us (ss) to settle to 0.2 C with the cascoded
+       mirror at 0.42 uA. The mirror's gate line, about 1300 um2 of PMOS
+       gate on the diode, is the slowest pole. N3 alone puts 1.34 pF on VTD.
+     - serious
+     - FIX_P1
+     - range_step at 0 and 70 C at every corner
+   * - P2
+     - The core alone gave sigma 2.24 C on 100 seeds, so mean and 3 sigma
+       reached 6.84 C before the mirror and buffer terms. N1/N2 gave 1.49 C
+       at 480 um2 a unit, N3 and N4 gave 1.49 C, of which 0.54 C came from
+       the kit's 3 nm width shift on 0.30 um N4 segments.
+     - serious
+     - FIX_P2
+     - ``make spread-100`` and ``make spread-breakdown``
+   * - P3
+     - M1 enabled in proportion to the branch current did not centre the
+       slope ratio. Two wide and four high-gain units of 10.8 um2 gave
+       +6.5 % at tt, because M1's negative dm/dT is the same in both ranges.
+     - serious
+     - FIX_P3
+     - transfer's ratio_error_pct at every corner and ``make ratio-budget``
+   * - P4
+     - With 0.30 um fingers the run with every finger 20 nm narrower
+       simulates 0.28 um, outside the model's range, so it cannot show that
+       no row hinges on width.
+     - minor
+     - FIX_P4
+     - ``make width-skew``
+   * - P5
+     - An operating point at ss and 25 C returned the zero state of the core
+       (VTS = 0 V) after gmin and source stepping failed. A bench that reads
+       it would read a dead core.
+     - minor
+     - FIX_P5
+     - COVER_P5

@@ -20,26 +20,28 @@ XMB3  pb    pb    vdd   vdd   sg13_hv_pmos  w=4u   l=2u    ng=1   $ PMOS unit, v
 * The pair's well is on vdd, not on tail. Body effect lifts |VGS| by 0.65 to
 * 0.8 V at the 0.3 V input end and keeps the pair saturated above the NMOS
 * mirror. With the well on tail the loop gain fell to 51 dB at fast and hot.
-XM5   tail  pb    vdd   vdd   sg13_hv_pmos  w=24u  l=2u    ng=6   $ 6 units, 1.2 uA tail
-XM1   n1    inp   tail  vdd   sg13_hv_pmos  w=60u  l=2.5u  ng=1   $ 150 um2 for offset, weak inversion
-XM2   n2    inn   tail  vdd   sg13_hv_pmos  w=60u  l=2.5u  ng=1   $ 150 um2 for offset, weak inversion
-XM3   n2    n2    vss   vss   sg13_hv_nmos  w=12u  l=12u   ng=1   $ 144 um2 for offset, pole above 1.1 MHz
-XM4   n1    n2    vss   vss   sg13_hv_nmos  w=12u  l=12u   ng=1   $ 144 um2 for offset, pole above 1.1 MHz
+XM5   tail  pb    vdd   vdd   sg13_hv_pmos  w=24u  l=2u    ng=6   $ 6 units, tail at 6 times the bias
+XM1   n1    inp   tail  vdd   sg13_hv_pmos  w=60u  l=2.5u  ng=6   $ 150 um2 for offset, weak inversion
+XM2   n2    inn   tail  vdd   sg13_hv_pmos  w=60u  l=2.5u  ng=6   $ 150 um2 for offset, weak inversion
+XM3a  n2    n2    n3    vss   sg13_hv_nmos  w=12u  l=6u    ng=2   $ 144 um2 for offset, pole above 1.1 MHz
+XM3b  n3    n2    vss   vss   sg13_hv_nmos  w=12u  l=6u    ng=2
+XM4a  n1    n2    n4    vss   sg13_hv_nmos  w=12u  l=6u    ng=2   $ 144 um2 for offset, pole above 1.1 MHz
+XM4b  n4    n2    vss   vss   sg13_hv_nmos  w=12u  l=6u    ng=2
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-XM6   out   n1    vss   vss   sg13_hv_nmos  w=24u  l=3u    ng=1   $ wide for gm and low vdsat at 0.3 V out
-XM7   out   pb    vdd   vdd   sg13_hv_pmos  w=60u  l=2u    ng=15  $ 15 units, 3.0 uA for slew into 2 pF
+XM6   out   n1    vss   vss   sg13_hv_nmos  w=24u  l=3u    ng=3   $ wide for gm and low vdsat at 0.3 V out
+XM7   out   pb    vdd   vdd   sg13_hv_pmos  w=60u  l=2u    ng=15  $ 15 units, 15 times the bias for slew into 2 pF
 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-* MZ is a triode nulling resistor of 55 to 105 kohm. It stays above 1/gm(M6),
-* at most 34 kohm, at every corner and bias, so the Miller zero lies in the
-* left half plane and adds phase near unity gain.
-XMZ   n1    vdd   nz    vss   sg13_hv_nmos  w=1u   l=16u   ng=1   $ long triode device, 75 kohm typical
-XCC   nz    out   cap_cmim  w=36u  l=36u                         $ 1.95 pF, slew 0.6 V/us from 1.2 uA
+* RZ is an rhigh poly resistor of 62 to 151 kohm over corners and -40 to
+* 125 C. It stays above 1/gm of M6, at most 34 kohm, so the Miller zero lies
+* in the left half plane, and it does not depend on the supply.
+XRZ   n1    nz    vss   rhigh   w=1u   l=70u                    $ 100 kohm typical
+XCC   nz    out   cap_cmim  w=36u  l=36u                         $ 1.95 pF
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -12,6 +12,7 @@ import numpy as np
 # Design values
 SLOPE_RATIO      = 6.0 / 3.0    # slope_high / slope_wide, from the N4 unit counts
 RANGE_STEP_TOL_K = 0.2
+KICKBACK_TOL_K   = 0.2
 POWER_UP_TOL_K   = 1.0
 CORE_RUNNING_UA  = 0.1          # least core current of a running operating point
 
@@ -64,6 +65,26 @@ def read_wrdata(path, columns, width=2):
         if np.any(np.abs(data[:, column] - scale) > limit):
             raise MeasureError(f"{path}: scale column {column + 1} differs from column 1")
     return data
+
+
+def read_table(path):
+    """Names and rows of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = [line for line in _lines(path) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}:1: no vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        where = f"{path}:{number}"
+        if len(tokens) != len(names):
+            raise MeasureError(f"{where}: {len(tokens)} columns, expected {len(names)}")
+        rows.append([_number(token, where) for token in tokens])
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return names, np.array(rows, dtype=float)
 
 
 def read_params(path):
@@ -339,6 +360,80 @@ def bench_stability(folder):
     ]
 
 
+def bench_kickback(folder):
+    """Settling after the sampling switch closes onto 0 V and onto VDD."""
+    keys = ["t_close_zero", "t_open_vdd", "t_close_vdd", "t_stop"]
+    t_zero, t_open, t_vdd, t_stop = _load_params(folder, "kickback.params", keys)
+    if not t_zero < t_open < t_vdd < t_stop:
+        raise MeasureError("kickback.params: edges not in order t_close_zero < t_open_vdd < t_close_vdd < t_stop")
+
+    figures, settles, cores, settled = [], [], [], True
+    for name in ("wide", "high"):
+        wave = _real(folder, f"kickback_{name}.txt", 1)
+        v_final, slope, core = _load_params(
+            folder, "kickback.params", [f"v_{name}_final", f"slope_{name}", f"core_{name}_ua"])
+        if abs(core) < CORE_RUNNING_UA:
+            raise MeasureError(f"core_{name}_ua = {core:g}: the reference operating point has no core current")
+        tol = KICKBACK_TOL_K * _nonzero(slope, f"slope_{name}")
+
+        t, v = wave[:, 0], wave[:, 1]
+        for level, t_edge, t_end in (("zero", t_zero, t_open), ("vdd", t_vdd, t_stop)):
+            settle, inside = settle_time(t, v, t_edge, t_end, v_final, tol)
+            settles.append(settle)
+            settled = settled and inside
+            figures.append((f"settle_{name}_{level}_us", 1e6 * settle))
+        cores.append((f"core_{name}_ua", core))
+
+    return [("settle_us", 1e6 * max(settles))] + figures + [("settled", int(settled))] + cores
+
+
+def bench_range_open(folder):
+    """RANGE open, then driven low, then at VDD/2, against the driven ranges' outputs."""
+    wave = _real(folder, "range_open.txt", 4)
+    keys = ["open_from", "open_to", "low_at", "mid_from", "mid_to",
+            "slope_wide", "slope_high", "v_high_ref", "core_high_ua"]
+    open_from, open_to, low_at, mid_from, mid_to, slope_wide, slope_high, v_high, core_high = \
+        _load_params(folder, "range_open.params", keys)
+    if not open_from < open_to < low_at <= mid_from < mid_to:
+        raise MeasureError("range_open.params: windows not in order open, low, mid")
+    if abs(core_high) < CORE_RUNNING_UA:
+        raise MeasureError(f"core_high_ua = {core_high:g}: the reference operating point has no core current")
+    slope_wide = _nonzero(slope_wide, "slope_wide")
+    slope_high = _nonzero(slope_high, "slope_high")
+
+    t, vout, pin, supply, core = wave[:, 0], wave[:, 1], wave[:, 3], wave[:, 5], wave[:, 7]
+    _inside(t, open_from, mid_to, "range_open")
+    v_open, v_wide, v_mid = np.interp([open_to, low_at, mid_to], t, vout)
+    pin_open = np.interp(open_to, t, pin)
+
+    # ngspice gives a delivering source a negative current
+    idd_open = -1e6 * mean_current(t, supply, open_from, open_to)
+    idd_mid = -1e6 * mean_current(t, supply, mid_from, mid_to)
+    mid_error = min(abs(v_mid - v_wide) / slope_wide, abs(v_mid - v_high) / slope_high)
+
+    def core_min(t_from, t_to):
+        keep = (t >= t_from) & (t <= t_to)
+        return 1e6 * np.min(np.abs(core[keep]))
+
+    # An operating point that falls back to a transient one starts from the
+    # open pin, and would give the wide output as the high-gain reference.
+    if abs(core_high) <= core_min(open_from, open_to):
+        raise MeasureError(f"core_high_ua = {core_high:g}: the high-gain reference is not in the high-gain range")
+
+    return [
+        ("vout_v",       v_open),
+        ("error_c",      (v_open - v_wide) / slope_wide),
+        ("idd_ua",       idd_open),
+        ("range_pin_v",  pin_open),
+        ("vout_mid_v",   v_mid),
+        ("mid_error_c",  mid_error),
+        ("idd_mid_ua",   idd_mid),
+        ("core_open_ua", core_min(open_from, open_to)),
+        ("core_mid_ua",  core_min(mid_from, mid_to)),
+        ("core_high_ua", core_high),
+    ]
+
+
 def bench_idd(folder):
     """Settled supply current in both ranges."""
     wave = _real(folder, "idd.txt", 1)
@@ -356,10 +451,17 @@ def bench_idd(folder):
     ]
 
 
+def band_entry_supply(t, vout, vdd, t_end, v_final, tol):
+    """Supply at which VOUT enters its band for good, from the start of the run."""
+    t, vdd = _series(t, vdd, "band entry")
+    settle, inside = settle_time(t, vout, t[0], t_end, v_final, tol)
+    return float(np.interp(t[0] + settle, t, vdd)), inside
+
+
 def bench_power_up(folder):
     """Settling from the supply ramp's end against the running DC output."""
-    wide = _real(folder, "power_up_wide.txt", 1)
-    high = _real(folder, "power_up_high.txt", 1)
+    wide = _real(folder, "power_up_wide.txt", 2)
+    high = _real(folder, "power_up_high.txt", 2)
     keys = ["t_ramp_end", "t_stop", "v_wide_final", "v_high_final", "slope_wide", "slope_high",
             "core_wide_ua", "core_high_ua"]
     t_ramp_end, t_stop, v_wide, v_high, slope_wide, slope_high, core_wide, core_high = \
@@ -375,13 +477,20 @@ def bench_power_up(folder):
     settle_wide, settled_wide = settle_time(wide[:, 0], wide[:, 1], t_ramp_end, t_stop, v_wide, tol_wide)
     settle_high, settled_high = settle_time(high[:, 0], high[:, 1], t_ramp_end, t_stop, v_high, tol_high)
 
+    # A slow ramp ends long after the output has settled, and its settling time
+    # reads zero. The supply at the band entry shows a late start.
+    vdd_wide, _ = band_entry_supply(wide[:, 0], wide[:, 1], wide[:, 3], t_stop, v_wide, tol_wide)
+    vdd_high, _ = band_entry_supply(high[:, 0], high[:, 1], high[:, 3], t_stop, v_high, tol_high)
+
     return [
-        ("settle_us",      1e6 * max(settle_wide, settle_high)),
-        ("settle_wide_us", 1e6 * settle_wide),
-        ("settle_high_us", 1e6 * settle_high),
-        ("settled",        int(settled_wide and settled_high)),
-        ("core_wide_ua",   core_wide),
-        ("core_high_ua",   core_high),
+        ("settle_us",          1e6 * max(settle_wide, settle_high)),
+        ("settle_wide_us",     1e6 * settle_wide),
+        ("settle_high_us",     1e6 * settle_high),
+        ("settled",            int(settled_wide and settled_high)),
+        ("vdd_in_band_wide_v", vdd_wide),
+        ("vdd_in_band_high_v", vdd_high),
+        ("core_wide_ua",       core_wide),
+        ("core_high_ua",       core_high),
     ]
 
 
@@ -401,6 +510,45 @@ def bench_supply(folder):
     ]
 
 
+def device_name(vector):
+    """Instance path of a PSP operating-point vector, e.g. xmir.xpcv."""
+    inner = vector.lower()
+    if not (inner.startswith("@n.xdut.") and "." in inner[8:] and inner.endswith("]")):
+        raise MeasureError(f"not a device vector of XDUT: {vector!r}")
+    return inner[8:].rsplit(".", 1)[0]
+
+
+def worst_margin(names, data, what):
+    """Smallest VDS - VDSAT of a table, with its device and scale value."""
+    columns = [k for k, name in enumerate(names) if name.lower().endswith("[vsat]")]
+    if not columns:
+        raise MeasureError(f"{what}: no [vsat] vector")
+    block = data[:, columns]
+    row, column = np.unravel_index(np.argmin(block), block.shape)
+    return float(block[row, column]), device_name(names[columns[column]]), float(data[row, 0])
+
+
+def bench_headroom(folder):
+    """Smallest saturation margin of the listed devices at the range ends."""
+    figures, worst, cores = [], [], []
+    for name in ("wide", "high"):
+        path = os.path.join(folder, f"headroom_{name}.txt")
+        names, data = read_table(path)
+        core = [k for k, vector in enumerate(names) if vector.lower().endswith("xcore.xn1.nsg13_hv_nmos[ids]")]
+        if len(core) != 1:
+            raise MeasureError(f"{path}: needs the core current vector once")
+        margin, device, temp = worst_margin(names, data, path)
+        figures.append((f"margin_{name}_v", margin))
+        worst.append((margin, device, name, temp))
+        cores.append(1e6 * np.min(np.abs(data[:, core[0]])))
+
+    margin, device, name, temp = min(worst)
+    return [("margin_v", margin)] + figures + [
+        ("core_min_ua", min(cores)),
+        ("margin_set_by", f"{device}, {name} range, {temp:g} C"),
+    ]
+
+
 BENCHES = {
     "transfer":   bench_transfer,
     "range_step": bench_range_step,
@@ -408,6 +556,9 @@ BENCHES = {
     "idd":        bench_idd,
     "power_up":   bench_power_up,
     "supply":     bench_supply,
+    "headroom":   bench_headroom,
+    "kickback":   bench_kickback,
+    "range_open": bench_range_open,
 }
 
 
@@ -437,7 +588,10 @@ def main(argv=None):
             raise MeasureError("no run folder, set SIGNOFF_DIR or give DIR")
         if not os.path.isdir(folder):
             raise MeasureError(f"{folder}: not a folder")
-        lines = [f"{name} = {_format(value)}" for name, value in BENCHES[bench](folder)]
+        # A text value names where a figure was found; it is printed as a
+        # note, which signoff does not read as a figure.
+        lines = [f"{name}: {value}" if isinstance(value, str) else f"{name} = {_format(value)}"
+                 for name, value in BENCHES[bench](folder)]
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

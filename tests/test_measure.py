@@ -46,6 +46,10 @@ def run_bench(bench, folder, capsys):
     assert code == 0, captured.err
     figures = {}
     for line in captured.out.splitlines():
+        if " = " not in line:
+            name, note = line.split(": ", 1)
+            figures[name] = note
+            continue
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
@@ -484,12 +488,13 @@ POWER_PARAMS = {
 }
 
 
-def make_power_up(folder, tau_wide, tau_high, v_wide_end=None):
+def make_power_up(folder, tau_wide, tau_high, v_wide_end=None, start_wide=10e-6, start_high=10e-6):
     time = np.arange(0.0, 60e-6 + DT / 2, DT)
-    wide = first_order(time, 10e-6, 0.0, 0.9 if v_wide_end is None else v_wide_end, tau_wide)
-    high = first_order(time, 10e-6, 0.0, 1.2, tau_high)
-    write_wrdata(folder / "power_up_wide.txt", time, wide)
-    write_wrdata(folder / "power_up_high.txt", time, high)
+    vdd = 3.3 * np.clip(time / 10e-6, 0, 1)
+    wide = first_order(time, start_wide, 0.0, 0.9 if v_wide_end is None else v_wide_end, tau_wide)
+    high = first_order(time, start_high, 0.0, 1.2, tau_high)
+    write_wrdata(folder / "power_up_wide.txt", time, wide, vdd)
+    write_wrdata(folder / "power_up_high.txt", time, high, vdd)
     write_params(folder / "power_up.params", POWER_PARAMS)
 
 
@@ -506,6 +511,33 @@ def test_power_up(tmp_path, capsys, tau_wide, tau_high):
     assert figures["settled"] == 1
 
 
+@pytest.mark.parametrize("start_wide, start_high", [(2e-6, 4e-6), (4e-6, 2e-6)])
+def test_power_up_band_entry_supply(tmp_path, capsys, start_wide, start_high):
+    # Both outputs start during the ramp, so the supply at entry is below 3.3 V
+    make_power_up(tmp_path, 0.5e-6, 0.5e-6, start_wide=start_wide, start_high=start_high)
+    figures = run_bench("power_up", tmp_path, capsys)
+
+    entry_wide = start_wide + 1e-6 * settle_expected(0.5e-6, 0.9, 1.8e-3)
+    entry_high = start_high + 1e-6 * settle_expected(0.5e-6, 1.2, 4.2e-3)
+    assert figures["vdd_in_band_wide_v"] == pytest.approx(3.3 * entry_wide / 10e-6, abs=0.01)
+    assert figures["vdd_in_band_high_v"] == pytest.approx(3.3 * entry_high / 10e-6, abs=0.01)
+    assert figures["settle_us"] == 0
+
+
+def test_power_up_band_entry_after_ramp(tmp_path, capsys):
+    make_power_up(tmp_path, 3e-6, 1e-6)
+    figures = run_bench("power_up", tmp_path, capsys)
+    assert figures["vdd_in_band_wide_v"] == pytest.approx(3.3, abs=1e-9)
+    assert figures["vdd_in_band_high_v"] == pytest.approx(3.3, abs=1e-9)
+
+
+def test_power_up_without_supply_column(tmp_path, capsys):
+    make_power_up(tmp_path, 1e-6, 1e-6)
+    time = np.arange(0.0, 60e-6 + DT / 2, DT)
+    write_wrdata(tmp_path / "power_up_high.txt", time, first_order(time, 10e-6, 0.0, 1.2, 1e-6))
+    assert "2 columns" in fails("power_up", tmp_path, capsys)
+
+
 def test_power_up_dead_core(tmp_path, capsys):
     # The dead core is flat at its own last value, so only the DC target catches it
     make_power_up(tmp_path, 1e-6, 1e-6, v_wide_end=0.05)
@@ -520,6 +552,194 @@ def test_power_up_dead_reference(tmp_path, capsys, key):
     make_power_up(tmp_path, 1e-6, 1e-6)
     write_params(tmp_path / "power_up.params", dict(POWER_PARAMS, **{key: 1e-6}))
     assert "no core current" in fails("power_up", tmp_path, capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench kickback
+# ----------------------------------------------------------------------------
+KICK_PARAMS = {
+    "t_close_zero": 3e-6, "t_open_vdd": 28e-6, "t_close_vdd": 29e-6, "t_stop": 54e-6,
+    "slope_wide": 1.8e-3, "slope_high": 3.6e-3, "v_wide_final": 0.6, "v_high_final": 1.25,
+    "core_wide_ua": 0.68, "core_high_ua": 1.69,
+}
+
+
+def kick_wave(time, v_final, tau_zero, tau_vdd):
+    """Output kicked toward 0 V at the first close and toward VDD at the second."""
+    first = first_order(time, 3e-6, 0.1, v_final, tau_zero)
+    second = first_order(time, 29e-6, 2.9, v_final, tau_vdd)
+    return np.where(time < 3e-6, v_final, np.where(time < 29e-6, first, second))
+
+
+def make_kickback(folder, taus_wide, taus_high, **changes):
+    time = np.arange(0.0, 54e-6 + DT / 2, DT)
+    write_wrdata(folder / "kickback_wide.txt", time, kick_wave(time, 0.6, *taus_wide))
+    write_wrdata(folder / "kickback_high.txt", time, kick_wave(time, 1.25, *taus_high))
+    write_params(folder / "kickback.params", dict(KICK_PARAMS, **changes))
+
+
+@pytest.mark.parametrize("taus_wide, taus_high", [
+    ((2e-6, 0.5e-6), (0.5e-6, 1e-6)),
+    ((0.5e-6, 1e-6), (0.5e-6, 2e-6)),
+])
+def test_kickback(tmp_path, capsys, taus_wide, taus_high):
+    make_kickback(tmp_path, taus_wide, taus_high)
+    figures = run_bench("kickback", tmp_path, capsys)
+
+    expected = {
+        "settle_wide_zero_us": settle_expected(taus_wide[0], 0.5, 0.2 * 1.8e-3),
+        "settle_wide_vdd_us":  settle_expected(taus_wide[1], 2.3, 0.2 * 1.8e-3),
+        "settle_high_zero_us": settle_expected(taus_high[0], 1.15, 0.2 * 3.6e-3),
+        "settle_high_vdd_us":  settle_expected(taus_high[1], 1.65, 0.2 * 3.6e-3),
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(max(expected.values()), abs=0.01)
+    assert figures["settled"] == 1
+    assert figures["core_high_ua"] == pytest.approx(1.69)
+
+
+def test_kickback_unsettled(tmp_path, capsys):
+    make_kickback(tmp_path, (20e-6, 0.5e-6), (0.5e-6, 0.5e-6))
+    figures = run_bench("kickback", tmp_path, capsys)
+    assert figures["settled"] == 0
+    assert figures["settle_wide_zero_us"] == pytest.approx(25.0, rel=1e-6)
+
+
+def test_kickback_dead_reference(tmp_path, capsys):
+    make_kickback(tmp_path, (1e-6, 1e-6), (1e-6, 1e-6), core_wide_ua=1e-6)
+    assert "no core current" in fails("kickback", tmp_path, capsys)
+
+
+def test_kickback_edges_out_of_order(tmp_path, capsys):
+    make_kickback(tmp_path, (1e-6, 1e-6), (1e-6, 1e-6), t_open_vdd=2e-6)
+    assert "not in order" in fails("kickback", tmp_path, capsys)
+
+
+def test_kickback_missing_wave(tmp_path, capsys):
+    make_kickback(tmp_path, (1e-6, 1e-6), (1e-6, 1e-6))
+    (tmp_path / "kickback_high.txt").unlink()
+    assert "kickback_high.txt" in fails("kickback", tmp_path, capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench headroom
+# ----------------------------------------------------------------------------
+CORE = "@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]"
+
+
+def write_table(path, names, rows):
+    text = " ".join(names) + "\n" + "".join(" ".join(f"{x: .10e}" for x in row) + "\n" for row in rows)
+    Path(path).write_text(text)
+
+
+def make_headroom(folder, wide_cascode, high_cascode):
+    names = ["temp-sweep", CORE, "@n.xdut.xmir.xpcv.nsg13_hv_pmos[vsat]", "@n.xdut.xbuf.xm6.nsg13_hv_nmos[vsat]"]
+    write_table(folder / "headroom_wide.txt", names,
+                [[-40, 0.50e-6, 0.30, 0.40], [125, 0.86e-6, wide_cascode, 0.35]])
+    write_table(folder / "headroom_high.txt", names,
+                [[0, 1.40e-6, high_cascode, 0.45], [70, 1.70e-6, 0.25, 0.42]])
+
+
+@pytest.mark.parametrize("wide, high, where", [
+    (0.08, 0.12, "xmir.xpcv, wide range, 125 C"),
+    (0.12, 0.08, "xmir.xpcv, high range, 0 C"),
+])
+def test_headroom(tmp_path, capsys, wide, high, where):
+    make_headroom(tmp_path, wide, high)
+    figures = run_bench("headroom", tmp_path, capsys)
+    assert figures["margin_v"] == pytest.approx(0.08)
+    assert figures["margin_wide_v"] == pytest.approx(wide)
+    assert figures["margin_high_v"] == pytest.approx(high)
+    assert figures["core_min_ua"] == pytest.approx(0.5)
+    assert figures["margin_set_by"] == where
+
+
+def test_headroom_negative_margin(tmp_path, capsys):
+    make_headroom(tmp_path, -0.02, 0.12)
+    assert run_bench("headroom", tmp_path, capsys)["margin_v"] == pytest.approx(-0.02)
+
+
+def test_headroom_without_core(tmp_path, capsys):
+    make_headroom(tmp_path, 0.1, 0.1)
+    names = ["temp-sweep", "@n.xdut.xmir.xpcv.nsg13_hv_pmos[vsat]"]
+    write_table(tmp_path / "headroom_high.txt", names, [[0, 0.3], [70, 0.2]])
+    assert "core current" in fails("headroom", tmp_path, capsys)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "temp-sweep @n.xdut.xmir.xpcv.nsg13_hv_pmos[vsat]\n",
+    "temp-sweep " + CORE + " @n.xdut.xmir.xpcv.nsg13_hv_pmos[vsat]\n 0 1e-6 0.3\n 70 1e-6\n",
+    "temp-sweep " + CORE + " @n.xdut.xmir.xpcv.nsg13_hv_pmos[vsat]\n 0 1e-6 abc\n",
+    "temp-sweep " + CORE + " xpcv\n 0 1e-6 0.3\n",
+])
+def test_headroom_garbled(tmp_path, capsys, text):
+    make_headroom(tmp_path, 0.1, 0.1)
+    (tmp_path / "headroom_high.txt").write_text(text)
+    fails("headroom", tmp_path, capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench range_open
+# ----------------------------------------------------------------------------
+OPEN_PARAMS = {
+    "open_from": 15e-6, "open_to": 24.5e-6, "low_at": 50e-6, "mid_from": 70e-6, "mid_to": 80e-6,
+    "slope_wide": 1.8e-3, "slope_high": 3.6e-3, "v_high_ref": 1.25, "core_high_ua": 1.69,
+}
+
+
+def make_range_open(folder, v_open, v_mid, **changes):
+    """VOUT at v_open while open, 0.6 V when driven low, v_mid at mid-level."""
+    time = np.linspace(0.0, 80e-6, 801)
+    vout = np.where(time < 25e-6, v_open, np.where(time <= 50e-6, 0.6, v_mid))
+    pin = np.where(time < 25e-6, 0.01, np.where(time < 50e-6, 0.0, 1.65))
+    supply = np.where(time < 25e-6, -8e-6, np.where(time < 50e-6, -7e-6, -12e-6))
+    core = np.where(time < 50e-6, 0.68e-6, 0.66e-6)
+    write_wrdata(folder / "range_open.txt", time, vout, pin, supply, core)
+    write_params(folder / "range_open.params", dict(OPEN_PARAMS, **changes))
+
+
+@pytest.mark.parametrize("v_open, v_mid, mid_error", [
+    (0.6 + 0.36e-3, 1.25 - 0.72e-3, 0.2),
+    (0.6 - 0.36e-3, 0.6 + 0.18e-3, 0.1),
+])
+def test_range_open(tmp_path, capsys, v_open, v_mid, mid_error):
+    make_range_open(tmp_path, v_open, v_mid)
+    figures = run_bench("range_open", tmp_path, capsys)
+    assert figures["error_c"] == pytest.approx((v_open - 0.6) / 1.8e-3, rel=1e-4)
+    assert figures["mid_error_c"] == pytest.approx(mid_error, rel=1e-4)
+    assert figures["idd_ua"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["idd_mid_ua"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["range_pin_v"] == pytest.approx(0.01)
+    assert figures["core_open_ua"] == pytest.approx(0.68)
+    assert figures["core_mid_ua"] == pytest.approx(0.66)
+
+
+def test_range_open_dead_reference(tmp_path, capsys):
+    make_range_open(tmp_path, 0.6, 0.6, core_high_ua=1e-6)
+    assert "no core current" in fails("range_open", tmp_path, capsys)
+
+
+def test_range_open_reference_in_wide_range(tmp_path, capsys):
+    make_range_open(tmp_path, 0.6, 0.6, core_high_ua=0.6)
+    assert "not in the high-gain range" in fails("range_open", tmp_path, capsys)
+
+
+def test_range_open_windows_out_of_order(tmp_path, capsys):
+    make_range_open(tmp_path, 0.6, 0.6, low_at=20e-6)
+    assert "not in order" in fails("range_open", tmp_path, capsys)
+
+
+def test_range_open_missing_wave(tmp_path, capsys):
+    make_range_open(tmp_path, 0.6, 0.6)
+    (tmp_path / "range_open.txt").unlink()
+    assert "range_open.txt" in fails("range_open", tmp_path, capsys)
+
+
+def test_range_open_window_outside(tmp_path, capsys):
+    make_range_open(tmp_path, 0.6, 0.6, mid_to=90e-6)
+    assert "not inside" in fails("range_open", tmp_path, capsys)
 
 
 # ----------------------------------------------------------------------------
@@ -553,7 +773,7 @@ def test_missing_file(tmp_path, capsys):
 def test_text_token(tmp_path, capsys):
     make_power_up(tmp_path, 1e-6, 1e-6)
     path = tmp_path / "power_up_high.txt"
-    path.write_text(path.read_text() + " 6.1e-05 error\n")
+    path.write_text(path.read_text() + " 6.1e-05 error 6.1e-05 3.3\n")
     assert "not a number" in fails("power_up", tmp_path, capsys)
 
 

@@ -1,0 +1,69 @@
+* headroom   saturation margin of every saturated device at the range ends
+* ============================================================================
+* headroom.sp   smallest VDS - VDSAT at the range ends
+* ============================================================================
+* Each vector is VDS - VDSAT of one device, from the PSP operating-point
+* variable vsat. Stacks list their drain-side segment, the only one meant
+* to be saturated. Of the diode-connected devices only M1 is listed.
+.include ip/montane_therm.spice
+.include benches/adc_load.spice
+
+.param rsel = 0
+
+* Supply through 1 ohm, RANGE through 1 kohm
+VSUP   vsup  0     dc {vdd}
+RSUP   vsup  VDD   1
+VRNG   rng   0     dc {vdd*rsel}
+RRNG   rng   RANGE 1k
+
+XDUT   VDD 0 RANGE VOUT   montane_therm
+XLOAD  VOUT VDD 0         adc_load
+
+* Stand-in for M1's well junction to its VDD ring, which extraction leaves out
+CISO   XDUT.vts VDD   60f
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* ----------------------------------------------------------------------------
+* Devices meant to be saturated
+* ----------------------------------------------------------------------------
+set nmos_both = ( xcore.xn4a1 xcore.xn4b1 xcore.xn4c1 xcore.xn5 xcore.xm1a xbuf.xmb2 xbuf.xm4a xbuf.xm6 )
+set pmos_both = ( xmir.xpmr xmir.xpcr xmir.xpmg xmir.xpcg xmir.xpmv xmir.xpcv xmir.xpms xmir.xpcs xmir.xpba xmir.xpcb xbuf.xm5 xbuf.xm1 xbuf.xm2 xbuf.xm7 )
+set nmos_wide = ( xcore.xn4d1 xcore.xn4e1 xcore.xn4f1 )
+set pmos_wide = ( xmir.xpbc )
+set nmos_high = ( xcore.xm1d )
+set pmos_high = ( )
+
+* ----------------------------------------------------------------------------
+* Wide range, -40 and 125 C
+* ----------------------------------------------------------------------------
+set vectors = ( @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] )
+foreach device $nmos_both $nmos_wide
+  set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_nmos[vsat] )
+end
+foreach device $pmos_both $pmos_wide
+  set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_pmos[vsat] )
+end
+save $vectors
+dc temp -40 125 165
+wrdata headroom_wide.txt $vectors
+
+* ----------------------------------------------------------------------------
+* High-gain range, 0 and 70 C
+* ----------------------------------------------------------------------------
+alterparam rsel = 1
+reset
+set vectors = ( @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] )
+foreach device $nmos_both $nmos_high
+  set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_nmos[vsat] )
+end
+foreach device $pmos_both $pmos_high
+  set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_pmos[vsat] )
+end
+save $vectors
+dc temp 0 70 70
+wrdata headroom_high.txt $vectors
+.endc
+.end

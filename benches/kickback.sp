@@ -1,0 +1,91 @@
+* kickback   sampling switch reopened onto a reset capacitor, both ranges
+* ============================================================================
+* kickback.sp   settling after the ADC's switch closes onto 0 V and VDD
+* ============================================================================
+* The ADC load here is clocked. The switch opens, a reset device pulls the
+* 2 pF capacitor to 0 V, and the switch closes. The same follows with the
+* capacitor pulled to VDD. The final value is the tracking output from an
+* operating point with the switch closed.
+.include ip/montane_therm.spice
+
+.param rsel = 0
+
+* ----------------------------------------------------------------------------
+* Clocked ADC load
+* ----------------------------------------------------------------------------
+.subckt adc_sampler vout track trackb reset resetb vdd vss
+XSWN  vout track  smp vss    sg13_hv_nmos w=2u l=0.45u   $ sampling switch
+XSWP  vout trackb smp vdd    sg13_hv_pmos w=4u l=0.45u   $ sampling switch
+XRN   smp  reset  vss vss    sg13_hv_nmos w=2u l=0.45u   $ reset to 0 V
+XRP   smp  resetb vdd vdd    sg13_hv_pmos w=4u l=0.45u   $ reset to VDD
+XCS   smp  vss               cap_cmim w=36.5u l=36.5u    $ 2.0 pF at 1.5 fF/um2
+Cw    vout vss 50f                                        $ estimated route to the ADC
+.ends adc_sampler
+
+* Supply through 1 ohm, RANGE through 1 kohm
+VSUP   vsup  0     dc {vdd}
+RSUP   vsup  VDD   1
+VRNG   rng   0     dc {vdd*rsel}
+RRNG   rng   RANGE 1k
+
+* Clocks with 1 ns edges through 1 kohm. The switch opens at 2 us and
+* 28 us and closes at 3 us and 29 us. The reset to 0 V runs from 2.1 to
+* 2.9 us, the reset to VDD from 28.1 to 28.9 us.
+VTRK   trk   0     dc {vdd} pwl(0 {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd}
++                               28u {vdd} 28.001u 0 29u 0 29.001u {vdd})
+VTRKB  trkb  0     dc 0     pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0
++                               28u 0 28.001u {vdd} 29u {vdd} 29.001u 0)
+VRST   rst   0     dc 0     pwl(0 0 2.1u 0 2.101u {vdd} 2.9u {vdd} 2.901u 0)
+VRSTB  rstb  0     dc {vdd} pwl(0 {vdd} 28.1u {vdd} 28.101u 0 28.9u 0 28.901u {vdd})
+RTRK   trk   track   1k
+RTRKB  trkb  trackb  1k
+RRST   rst   reset   1k
+RRSTB  rstb  resetb  1k
+
+XDUT   VDD 0 RANGE VOUT                      montane_therm
+XLOAD  VOUT track trackb reset resetb VDD 0  adc_sampler
+
+* Stand-in for M1's well junction to its VDD ring, which extraction leaves out
+CISO   XDUT.vts VDD   60f
+
+.control
+echo "t_close_zero = 3.0005e-6" > kickback.params
+echo "t_open_vdd = 28e-6" >> kickback.params
+echo "t_close_vdd = 29.0005e-6" >> kickback.params
+echo "t_stop = 54e-6" >> kickback.params
+
+* ----------------------------------------------------------------------------
+* Wide range
+* ----------------------------------------------------------------------------
+save v(VOUT)
+dc temp 0 100 100
+let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+echo "slope_wide = $&s" >> kickback.params
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+op
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+echo "v_wide_final = $&v(VOUT)" >> kickback.params
+echo "core_wide_ua = $&core" >> kickback.params
+save v(VOUT)
+tran 10n 54u 0 20n
+wrdata kickback_wide.txt v(VOUT)
+
+* ----------------------------------------------------------------------------
+* High-gain range
+* ----------------------------------------------------------------------------
+alterparam rsel = 1
+reset
+save v(VOUT)
+dc temp 10 60 50
+let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+echo "slope_high = $&s" >> kickback.params
+save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+op
+let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+echo "v_high_final = $&v(VOUT)" >> kickback.params
+echo "core_high_ua = $&core" >> kickback.params
+save v(VOUT)
+tran 10n 54u 0 20n
+wrdata kickback_high.txt v(VOUT)
+.endc
+.end
