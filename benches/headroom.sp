@@ -39,7 +39,7 @@ set pmos_high = ( )
 * ----------------------------------------------------------------------------
 * Wide range, -40 and 125 C
 * ----------------------------------------------------------------------------
-set vectors = ( @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] )
+set vectors = ( @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids] )
 foreach device $nmos_both $nmos_wide
   set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_nmos[vsat] )
 end
@@ -47,7 +47,7 @@ foreach device $pmos_both $pmos_wide
   set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_pmos[vsat] )
 end
 save $vectors
-dc temp -40 125 165
+dc temp 125 -40 -5
 wrdata headroom_wide.txt $vectors
 
 * ----------------------------------------------------------------------------
@@ -55,7 +55,7 @@ wrdata headroom_wide.txt $vectors
 * ----------------------------------------------------------------------------
 alterparam rsel = 1
 reset
-set vectors = ( @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] )
+set vectors = ( @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids] )
 foreach device $nmos_both $nmos_high
   set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_nmos[vsat] )
 end
@@ -63,7 +63,7 @@ foreach device $pmos_both $pmos_high
   set vectors = ( $vectors @n.xdut.{$device}.nsg13_hv_pmos[vsat] )
 end
 save $vectors
-dc temp 0 70 70
+dc temp 70 0 -5
 wrdata headroom_high.txt $vectors
 .endc
 .end

@@ -6,11 +6,15 @@
 .include benches/adc_load.spice
 
 * Supply through 1 ohm
-VSUP   vsup  0     dc {vdd}
+VSUP   vsup  0     dc {vdd} pwl(0 0 10u {vdd})
 RSUP   vsup  VDD   1
 
-* RANGE through 1 kohm with 10 ns edges, high gain from 40 us
-VRNG   rng   0     dc 0 pwl(0 0 40u 0 40.01u {vdd})
+* Power-up preamble. The transient starts from 0 V with uic, the supply
+* ramps in 10 us, and every event comes 100 us later, so no transient
+* depends on an operating point found at the cold end.
+
+* RANGE through 1 kohm with 10 ns edges, high gain from 140 us
+VRNG   rng   0     dc 0 pwl(0 0 40u 0 40.01u {vdd}) td=100u
 RRNG   rng   RANGE 1k
 
 XDUT   VDD 0 RANGE VOUT   montane_therm
@@ -21,11 +25,11 @@ CISO   XDUT.vts VDD   60f
 
 .control
 save i(VSUP) v(VOUT)
-tran 50n 80u
+tran 50n 180u uic
 wrdata idd.txt i(VSUP)
-echo "wide_from = 30e-6" > idd.params
-echo "wide_to = 40e-6" >> idd.params
-echo "high_from = 70e-6" >> idd.params
-echo "high_to = 80e-6" >> idd.params
+echo "wide_from = 130e-6" > idd.params
+echo "wide_to = 140e-6" >> idd.params
+echo "high_from = 170e-6" >> idd.params
+echo "high_to = 180e-6" >> idd.params
 .endc
 .end

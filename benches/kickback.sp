@@ -23,20 +23,24 @@ Cw    vout vss 50f                                        $ estimated route to t
 .ends adc_sampler
 
 * Supply through 1 ohm, RANGE through 1 kohm
-VSUP   vsup  0     dc {vdd}
+VSUP   vsup  0     dc {vdd} pwl(0 0 10u {vdd})
 RSUP   vsup  VDD   1
 VRNG   rng   0     dc {vdd*rsel}
 RRNG   rng   RANGE 1k
 
-* Clocks with 1 ns edges through 1 kohm. The switch opens at 2 us and
-* 28 us and closes at 3 us and 29 us. The reset to 0 V runs from 2.1 to
-* 2.9 us, the reset to VDD from 28.1 to 28.9 us.
+* Power-up preamble. The transient starts from 0 V with uic, the supply
+* ramps in 10 us, and every event comes 100 us later, so no transient
+* depends on an operating point found at the cold end.
+
+* Clocks with 1 ns edges through 1 kohm. The switch opens at 102 us and
+* 128 us and closes at 103 us and 129 us. The reset to 0 V runs from 102.1
+* to 102.9 us, the reset to VDD from 128.1 to 128.9 us.
 VTRK   trk   0     dc {vdd} pwl(0 {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd}
-+                               28u {vdd} 28.001u 0 29u 0 29.001u {vdd})
++                               28u {vdd} 28.001u 0 29u 0 29.001u {vdd}) td=100u
 VTRKB  trkb  0     dc 0     pwl(0 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u 0
-+                               28u 0 28.001u {vdd} 29u {vdd} 29.001u 0)
-VRST   rst   0     dc 0     pwl(0 0 2.1u 0 2.101u {vdd} 2.9u {vdd} 2.901u 0)
-VRSTB  rstb  0     dc {vdd} pwl(0 {vdd} 28.1u {vdd} 28.101u 0 28.9u 0 28.901u {vdd})
++                               28u 0 28.001u {vdd} 29u {vdd} 29.001u 0) td=100u
+VRST   rst   0     dc 0     pwl(0 0 2.1u 0 2.101u {vdd} 2.9u {vdd} 2.901u 0) td=100u
+VRSTB  rstb  0     dc {vdd} pwl(0 {vdd} 28.1u {vdd} 28.101u 0 28.9u 0 28.901u {vdd}) td=100u
 RTRK   trk   track   1k
 RTRKB  trkb  trackb  1k
 RRST   rst   reset   1k
@@ -49,25 +53,31 @@ XLOAD  VOUT track trackb reset resetb VDD 0  adc_sampler
 CISO   XDUT.vts VDD   60f
 
 .control
-echo "t_close_zero = 3.0005e-6" > kickback.params
-echo "t_open_vdd = 28e-6" >> kickback.params
-echo "t_close_vdd = 29.0005e-6" >> kickback.params
-echo "t_stop = 54e-6" >> kickback.params
+* Operating points come from a sweep down from the hot end, where Newton
+* finds the running core; a plain op at the cold end can fail to converge.
+let t_hot = $temp + 5*ceil((130 - $temp)/5)
+set t_hot = "$&t_hot"
+echo "t_close_zero = 103.0005e-6" > kickback.params
+echo "t_open_vdd = 128e-6" >> kickback.params
+echo "t_close_vdd = 129.0005e-6" >> kickback.params
+echo "t_stop = 154e-6" >> kickback.params
 
 * ----------------------------------------------------------------------------
 * Wide range
 * ----------------------------------------------------------------------------
 save v(VOUT)
-dc temp 0 100 100
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+dc temp 100 0 -5
+let s = (v(VOUT)[0] - v(VOUT)[20]) / 100
 echo "slope_wide = $&s" >> kickback.params
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-echo "v_wide_final = $&v(VOUT)" >> kickback.params
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vop = v(VOUT)[last]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
+echo "v_wide_final = $&vop" >> kickback.params
 echo "core_wide_ua = $&core" >> kickback.params
 save v(VOUT)
-tran 10n 54u 0 20n
+tran 10n 154u 0 20n uic
 wrdata kickback_wide.txt v(VOUT)
 
 * ----------------------------------------------------------------------------
@@ -76,16 +86,18 @@ wrdata kickback_wide.txt v(VOUT)
 alterparam rsel = 1
 reset
 save v(VOUT)
-dc temp 10 60 50
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+dc temp 60 10 -5
+let s = (v(VOUT)[0] - v(VOUT)[10]) / 50
 echo "slope_high = $&s" >> kickback.params
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-echo "v_high_final = $&v(VOUT)" >> kickback.params
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vop = v(VOUT)[last]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
+echo "v_high_final = $&vop" >> kickback.params
 echo "core_high_ua = $&core" >> kickback.params
 save v(VOUT)
-tran 10n 54u 0 20n
+tran 10n 154u 0 20n uic
 wrdata kickback_high.txt v(VOUT)
 .endc
 .end

@@ -22,17 +22,24 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   60f
 
 .control
+* Operating points come from a sweep down from the hot end, where Newton
+* finds the running core; a plain op at the cold end can fail to converge.
+let t_hot = $temp + 5*ceil((130 - $temp)/5)
+set t_hot = "$&t_hot"
 echo "t_ramp_end = 10e-6" > power_up.params
 echo "t_stop = 70e-6" >> power_up.params
 
 * Trim slopes and running values
 save v(VOUT)
-dc temp 0 100 100
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+dc temp 100 0 -5
+let s = (v(VOUT)[0] - v(VOUT)[20]) / 100
 echo "slope_wide = $&s" >> power_up.params
-op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-echo "v_wide_final = $&v(VOUT)" >> power_up.params
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vop = v(VOUT)[last]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
+echo "v_wide_final = $&vop" >> power_up.params
 echo "core_wide_ua = $&core" >> power_up.params
 save v(VOUT) v(VDD)
 tran 20n 70u uic
@@ -41,12 +48,15 @@ wrdata power_up_wide.txt v(VOUT) v(VDD)
 alterparam rsel = 1
 reset
 save v(VOUT)
-dc temp 10 60 50
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+dc temp 60 10 -5
+let s = (v(VOUT)[0] - v(VOUT)[10]) / 50
 echo "slope_high = $&s" >> power_up.params
-op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-echo "v_high_final = $&v(VOUT)" >> power_up.params
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vop = v(VOUT)[last]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
+echo "v_high_final = $&vop" >> power_up.params
 echo "core_high_ua = $&core" >> power_up.params
 save v(VOUT) v(VDD)
 tran 20n 70u uic

@@ -4,8 +4,8 @@
 * ============================================================================
 * The pad driver of the bench reaches RANGE through a transmission gate of
 * HV devices, which is off while the pin is open, so only the IP's pull-down
-* and 2 pF of pad capacitance hold the pin. The pin is open until 25 us,
-* driven low until 50 us and held at VDD/2 until 80 us. The high-gain
+* and 2 pF of pad capacitance hold the pin. The pin is open until 125 us,
+* driven low until 150 us and held at VDD/2 until 180 us. The high-gain
 * reference comes from an operating point with RANGE driven high.
 .include ip/montane_therm.spice
 .include benches/adc_load.spice
@@ -13,14 +13,18 @@
 .param rsel = 0
 
 * Supply through 1 ohm
-VSUP   vsup  0     dc {vdd}
+VSUP   vsup  0     dc {vdd} pwl(0 0 10u {vdd})
 RSUP   vsup  VDD   1
 
+* Power-up preamble. The transient starts from 0 V with uic, the supply
+* ramps in 10 us, and every event comes 100 us later, so no transient
+* depends on an operating point found at the cold end.
+
 * Pad driver through 1 kohm with 10 ns edges, and its transmission gate
-VDRV   drv   0     dc {vdd*rsel} pwl(0 0 50u 0 50.01u {vdd/2})
+VDRV   drv   0     dc {vdd*rsel} pwl(0 0 50u 0 50.01u {vdd/2}) td=100u
 RDRV   drv   pad   1k
-VEN    ens   0     dc {vdd}      pwl(0 0 25u 0 25.01u {vdd})
-VENB   enbs  0     dc 0          pwl(0 {vdd} 25u {vdd} 25.01u 0)
+VEN    ens   0     dc {vdd}      pwl(0 0 25u 0 25.01u {vdd}) td=100u
+VENB   enbs  0     dc 0          pwl(0 {vdd} 25u {vdd} 25.01u 0) td=100u
 REN    ens   en    1k
 RENB   enbs  enb   1k
 XTGN   pad   en    RANGE 0       sg13_hv_nmos w=10u l=0.45u   $ driver gate
@@ -34,22 +38,26 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   60f
 
 .control
-echo "open_from = 15e-6" > range_open.params
-echo "open_to = 24.5e-6" >> range_open.params
-echo "low_at = 50e-6" >> range_open.params
-echo "mid_from = 70e-6" >> range_open.params
-echo "mid_to = 80e-6" >> range_open.params
+* Operating points come from a sweep down from the hot end, where Newton
+* finds the running core; a plain op at the cold end can fail to converge.
+let t_hot = $temp + 5*ceil((130 - $temp)/5)
+set t_hot = "$&t_hot"
+echo "open_from = 115e-6" > range_open.params
+echo "open_to = 124.5e-6" >> range_open.params
+echo "low_at = 150e-6" >> range_open.params
+echo "mid_from = 170e-6" >> range_open.params
+echo "mid_to = 180e-6" >> range_open.params
 
 * ----------------------------------------------------------------------------
 * Open, driven low, mid-level
 * ----------------------------------------------------------------------------
 save v(VOUT)
-dc temp 0 100 100
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+dc temp 100 0 -5
+let s = (v(VOUT)[0] - v(VOUT)[20]) / 100
 echo "slope_wide = $&s" >> range_open.params
-save v(VOUT) v(RANGE) i(VSUP) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-tran 50n 80u
-let core = @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+save v(VOUT) v(RANGE) i(VSUP) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+tran 50n 180u uic
+let core = abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
 wrdata range_open.txt v(VOUT) v(RANGE) i(VSUP) core
 
 * ----------------------------------------------------------------------------
@@ -58,13 +66,15 @@ wrdata range_open.txt v(VOUT) v(RANGE) i(VSUP) core
 alterparam rsel = 1
 reset
 save v(VOUT)
-dc temp 10 60 50
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+dc temp 60 10 -5
+let s = (v(VOUT)[0] - v(VOUT)[10]) / 50
 echo "slope_high = $&s" >> range_open.params
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-echo "v_high_ref = $&v(VOUT)" >> range_open.params
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vop = v(VOUT)[last]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
+echo "v_high_ref = $&vop" >> range_open.params
 echo "core_high_ua = $&core" >> range_open.params
 .endc
 .end

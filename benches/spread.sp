@@ -22,11 +22,11 @@ CISO   XDUT.vts VDD   60f
 
 .control
 * Sample
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
 op
 let vsample = v(VOUT)
 set vsample = "$&vsample"
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
 echo "vout_v = $&vsample"
 echo "core_ua = $&core"
 
@@ -40,16 +40,16 @@ alterparam sg13g2_hv_pmos_factuo_mm = 0
 alterparam sg13g2_hv_pmos_dw_mm     = 0
 alterparam sg13g2_hv_pmos_dl_mm     = 0
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
 op
 let vnom27 = v(VOUT)
 set vnom27 = "$&vnom27"
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
 echo "vout_nominal_v = $&vnom27"
 echo "core_nominal_ua = $&core"
 save v(VOUT)
-dc temp 0 100 100
-let slope_nom = (v(VOUT)[1] - v(VOUT)[0]) / 100
+dc temp 100 0 -5
+let slope_nom = (v(VOUT)[0] - v(VOUT)[20]) / 100
 let slope_mv = 1e3*slope_nom
 echo "slope_nominal_mv_k = $&slope_mv"
 

@@ -26,7 +26,7 @@ IINJ   0 xdut.vts         dc 0 ac 1n
 .control
 save v(VOUT) v(xdut.vts)
 op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
 echo "core_wide_ua = $&core"
 ac dec 40 10 100meg
 let h = v(VOUT)/v(xdut.vts)
@@ -36,7 +36,7 @@ alterparam rsel = 1
 reset
 save v(VOUT) v(xdut.vts)
 op
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
 echo "core_high_ua = $&core"
 ac dec 40 10 100meg
 let h = v(VOUT)/v(xdut.vts)

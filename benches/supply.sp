@@ -23,26 +23,26 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   60f
 
 .control
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
 
 * Wide range
-dc temp 0 100 100
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 100
+dc temp 100 0 -5
+let s = (v(VOUT)[0] - v(VOUT)[20]) / 100
 echo "slope_wide = $&s" > supply.params
 alterparam vsup = 3.0
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-dc temp 120 125 5
-let v = v(VOUT)[1]
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp 125 120 -5
+let v = v(VOUT)[0]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][0])
 echo "v_wide_lo = $&v" >> supply.params
 echo "core_wide_lo_ua = $&core"
 alterparam vsup = 3.6
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-dc temp 120 125 5
-let v = v(VOUT)[1]
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp 125 120 -5
+let v = v(VOUT)[0]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][0])
 echo "v_wide_hi = $&v" >> supply.params
 echo "core_wide_hi_ua = $&core"
 
@@ -50,24 +50,24 @@ echo "core_wide_hi_ua = $&core"
 alterparam vsup = {vdd}
 alterparam rsel = 1
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-dc temp 10 60 50
-let s = (v(VOUT)[1] - v(VOUT)[0]) / 50
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp 60 10 -5
+let s = (v(VOUT)[0] - v(VOUT)[10]) / 50
 echo "slope_high = $&s" >> supply.params
 alterparam vsup = 3.0
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-dc temp 65 70 5
-let v = v(VOUT)[1]
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp 70 65 -5
+let v = v(VOUT)[0]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][0])
 echo "v_high_lo = $&v" >> supply.params
 echo "core_high_lo_ua = $&core"
 alterparam vsup = 3.6
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-dc temp 65 70 5
-let v = v(VOUT)[1]
-let core = 1e6*@n.xdut.xcore.xn1.nsg13_hv_nmos[ids][1]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp 70 65 -5
+let v = v(VOUT)[0]
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][0])
 echo "v_high_hi = $&v" >> supply.params
 echo "core_high_hi_ua = $&core"
 .endc

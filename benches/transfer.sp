@@ -24,9 +24,9 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   60f
 
 .control
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] @n.xdut.xsu.xni1.nsg13_hv_nmos[ids] @n.xdut.xsu.xni2.nsg13_hv_nmos[ids]
-dc temp -40 125 5
-wrdata transfer_wide.txt v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids] @n.xdut.xsu.xni1.nsg13_hv_nmos[ids] @n.xdut.xsu.xni2.nsg13_hv_nmos[ids]
+dc temp 125 -40 -5
+wrdata transfer_wide.txt v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
 
 * Start-up off-state current into g12 and VTD, largest over the sweep
 let leak = 1e9*(abs(@n.xdut.xsu.xni1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsu.xni2.nsg13_hv_nmos[ids]))
@@ -35,8 +35,8 @@ echo "startup_leak_na = $&leak_max"
 
 alterparam rsel = 1
 reset
-save v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
-dc temp 0 70 5
-wrdata transfer_high.txt v(VOUT) @n.xdut.xcore.xn1.nsg13_hv_nmos[ids]
+save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
+dc temp 70 0 -5
+wrdata transfer_high.txt v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
 .endc
 .end

@@ -14,7 +14,7 @@ SLOPE_RATIO      = 6.0 / 3.0    # slope_high / slope_wide, from the N4 unit coun
 RANGE_STEP_TOL_K = 0.2
 KICKBACK_TOL_K   = 0.2
 POWER_UP_TOL_K   = 1.0
-CORE_RUNNING_UA  = 0.1          # least core current of a running operating point
+CORE_RUNNING_UA  = 0.25         # half the least branch current of a running core
 
 
 class MeasureError(Exception):
@@ -64,6 +64,10 @@ def read_wrdata(path, columns, width=2):
     for column in range(width, columns, width):
         if np.any(np.abs(data[:, column] - scale) > limit):
             raise MeasureError(f"{path}: scale column {column + 1} differs from column 1")
+    # DC sweeps run from hot to cold, where Newton finds the live state; their
+    # rows are turned to ascending order here.
+    if scale.size > 1 and np.all(np.diff(scale) < 0):
+        data = data[::-1].copy()
     return data
 
 
@@ -534,7 +538,7 @@ def bench_headroom(folder):
     for name in ("wide", "high"):
         path = os.path.join(folder, f"headroom_{name}.txt")
         names, data = read_table(path)
-        core = [k for k, vector in enumerate(names) if vector.lower().endswith("xcore.xn1.nsg13_hv_nmos[ids]")]
+        core = [k for k, vector in enumerate(names) if vector.lower().endswith("xmir.xpcg.nsg13_hv_pmos[ids]")]
         if len(core) != 1:
             raise MeasureError(f"{path}: needs the core current vector once")
         margin, device, temp = worst_margin(names, data, path)

@@ -107,6 +107,24 @@ def test_read_wrdata_blank_and_trailing_space(tmp_path):
     assert measure.read_wrdata(path, 2).tolist() == [[1.0, 2.0], [2.0, 3.0]]
 
 
+def test_read_wrdata_descending_sweep_turned(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 125 0.9 125 1e-6\n 0 0.6 0 5e-7\n -40 0.4 -40 4e-7\n")
+    data = measure.read_wrdata(path, 4)
+    assert data[:, 0].tolist() == [-40.0, 0.0, 125.0]
+    assert data[:, 1].tolist() == [0.4, 0.6, 0.9]
+    assert data[:, 3].tolist() == [4e-7, 5e-7, 1e-6]
+
+
+def test_read_wrdata_unordered_scale_kept_and_refused(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 0.6\n 125 0.9\n -40 0.4\n")
+    data = measure.read_wrdata(path, 2)
+    assert data[:, 0].tolist() == [0.0, 125.0, -40.0]
+    with pytest.raises(MeasureError, match="not ascending"):
+        measure.trim_line(data[:, 0], data[:, 1], 0.0, 100.0)
+
+
 @pytest.mark.parametrize("text, columns", [
     (" 1.0 2.0\n 2.0 abc\n",          2),
     (" 1.0 2.0\n 2.0 3.0 4.0\n",      2),
@@ -547,11 +565,19 @@ def test_power_up_dead_core(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("key", ["core_wide_ua", "core_high_ua"])
-def test_power_up_dead_reference(tmp_path, capsys, key):
-    # Both the operating point and the transient dead would otherwise pass
+@pytest.mark.parametrize("core", [1e-6, 0.2])
+def test_power_up_dead_reference(tmp_path, capsys, key, core):
+    # Both the operating point and the transient dead would otherwise pass.
+    # A core at 0.2 uA runs at under half its branch current and is refused.
     make_power_up(tmp_path, 1e-6, 1e-6)
-    write_params(tmp_path / "power_up.params", dict(POWER_PARAMS, **{key: 1e-6}))
+    write_params(tmp_path / "power_up.params", dict(POWER_PARAMS, **{key: core}))
     assert "no core current" in fails("power_up", tmp_path, capsys)
+
+
+def test_power_up_core_at_threshold_accepted(tmp_path, capsys):
+    make_power_up(tmp_path, 1e-6, 1e-6)
+    write_params(tmp_path / "power_up.params", dict(POWER_PARAMS, core_wide_ua=0.3))
+    assert run_bench("power_up", tmp_path, capsys)["core_wide_ua"] == pytest.approx(0.3)
 
 
 # ----------------------------------------------------------------------------
@@ -625,7 +651,7 @@ def test_kickback_missing_wave(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 # Bench headroom
 # ----------------------------------------------------------------------------
-CORE = "@n.xdut.xcore.xn1.nsg13_hv_nmos[ids]"
+CORE = "@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]"
 
 
 def write_table(path, names, rows):
