@@ -23,6 +23,7 @@ sim:
 # ----------------------------------------------------------------------------
 test: layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m montane.device_range ip/*.spice benches/*.spice benches/*.sp
 	$(PYTHON) -m montane.layout_rules build/gds/ptat_core.gds
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 	@set -e; for config in signoff/*.toml; do \

@@ -3,9 +3,15 @@
 * headroom.sp   smallest VDS - VDSAT at the range ends
 * ============================================================================
 * Each vector is VDS - VDSAT of one device, from the PSP operating-point
-* variable vsat. Stacks list their drain-side segment, the only one meant
-* to be saturated. Of the diode-connected devices only M1 is listed.
+* variable vsat, which PSP takes with drain and source in either order.
+* Stacks list their drain-side segment, the only one meant to be saturated.
+* Of the diode-connected devices only M1 is listed. The core's devices come
+* from core_devices.inc, which montane.headroom writes from the netlist.
 .include ip/montane_therm.spice
+.include ip/range_ctl.spice
+.include ip/mirror_bank.spice
+.include ip/startup.spice
+.include ip/buffer.spice
 .include benches/adc_load.spice
 
 .param rsel = 0
@@ -19,8 +25,9 @@ RRNG   rng   RANGE 1k
 XDUT   VDD 0 RANGE VOUT   montane_therm
 XLOAD  VOUT VDD 0         adc_load
 
-* Stand-in for M1's well junction to its VDD ring, which extraction leaves out
-CISO   XDUT.vts VDD   60f
+* Stand-in for M1's well junction to its VDD ring, which Magic does not
+* extract, 0.20 to 0.25 pF on the drawn hole
+CISO   XDUT.vts VDD   250f
 
 .control
 set wr_vecnames
@@ -29,15 +36,15 @@ set wr_singlescale
 * ----------------------------------------------------------------------------
 * Devices meant to be saturated
 * ----------------------------------------------------------------------------
-set nmos_both = ( xcore.xn4a1 xcore.xn4b1 xcore.xn4c1 xcore.xn5 xcore.xm1a xbuf.xmb2 xbuf.xm4a xbuf.xm6 )
+set nmos_both = ( $core_both xbuf.xmb2 xbuf.xm4a xbuf.xm6 )
 set pmos_both = ( xmir.xpmr xmir.xpcr xmir.xpmg xmir.xpcg xmir.xpmv xmir.xpcv xmir.xpms xmir.xpcs xmir.xpba xmir.xpcb xbuf.xm5 xbuf.xm1 xbuf.xm2 xbuf.xm7 )
-set nmos_wide = ( xcore.xn4d1 xcore.xn4e1 xcore.xn4f1 )
+set nmos_wide = ( $core_wide )
 set pmos_wide = ( xmir.xpbc )
-set nmos_high = ( xcore.xm1d )
+set nmos_high = ( $core_high )
 set pmos_high = ( )
 
 * ----------------------------------------------------------------------------
-* Wide range, -40 and 125 C
+* Wide range, 125 down to -40 C
 * ----------------------------------------------------------------------------
 set vectors = ( @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids] )
 foreach device $nmos_both $nmos_wide
@@ -51,7 +58,7 @@ dc temp 125 -40 -5
 wrdata headroom_wide.txt $vectors
 
 * ----------------------------------------------------------------------------
-* High-gain range, 0 and 70 C
+* High-gain range, 70 down to 0 C
 * ----------------------------------------------------------------------------
 alterparam rsel = 1
 reset

@@ -11,38 +11,39 @@ from pathlib import Path
 import gdstk
 
 # ----------------------------------------------------------------------------
-# Sizes (um), as in the core's schematic
+# Sizes, as in the core's schematic
 # ----------------------------------------------------------------------------
-PAIR_W          = 480.0    # N1 and each N2 unit, total width
-PAIR_L          = 1.0
-PAIR_FINGERS    = 48
-PAIR_DUMMY_ROWS = 2        # gate rows of the dummy units above and below
+# One row a device: w and l of one instance (one segment of a stack) in um,
+# its fingers, the segments of a stack and the parallel units. Rows, rings,
+# ties and wells follow these values.
+@dataclass(frozen=True)
+class Size:
+    w: float
+    l: float
+    ng: int = 1
+    segments: int = 1
+    units: int = 1
 
-N5_W            = 4.0
-N5_L            = 4.0
-N5_FINGERS      = 1
 
-N3_FINGERS      = 24       # fingers of each segment
-N3_FINGER_W     = 0.30
-N3_SEGMENTS     = 4
-N3_L            = 9.5      # each segment
+SIZES = {
+    #            w      l     ng  segments  units
+    "N1": Size(480.0,  1.0,   48,  1,        1),
+    "N2": Size(480.0,  1.0,   48,  1,        8),    # ring of the 3x3 centroid
+    "N5": Size(  4.0,  4.0,    1,  1,        1),
+    "N3": Size(  7.2,  9.5,   24,  4,        1),
+    "N4": Size(  0.3, 10.0,    1,  4,        6),
+    "M1": Size(  4.8,  2.2,   16,  1,        8),
+    "SN": Size(  0.5,  0.5,    1,  1,        1),
+    "SD": Size(  0.5,  0.5,    1,  1,        1),
+    "SP": Size(  1.0,  0.5,    1,  1,        1),
+    "TN": Size(  0.5,  0.5,    1,  1,        1),
+    "TD": Size(  0.5,  0.5,    1,  1,        1),
+    "TP": Size(  1.0,  0.5,    1,  1,        1),
+}
 
-N4_ON           = 3
-N4_SWITCHED     = 3
-N4_W            = 0.30
-N4_SEGMENTS     = 4
-N4_L            = 10.0     # each segment
-
-M1_ON           = 3
-M1_SWITCHED     = 5
-M1_FINGERS      = 16
-M1_FINGER_W     = 0.30
-M1_L            = 2.2
-
-SWITCH_N_W      = 0.5
-SWITCH_N_L      = 0.5
-SWITCH_P_W      = 1.0
-SWITCH_P_L      = 0.5
+N4_ON           = 3        # N4 units always on, the rest switched
+M1_ON           = 3        # M1 units on VTD, the rest on G1H
+PAIR_DUMMY_ROWS = 2        # gate rows of the pair's dummy units above and below
 
 # ----------------------------------------------------------------------------
 # Kit layers (GDS layer, datatype)
@@ -71,21 +72,24 @@ CUT_PITCH    = 0.34    # Cnt.a + Cnt.b
 CUT_ACTIV    = 0.07    # Cnt.c
 SD_ROW       = 0.38    # Cnt.f + Cnt.a + Cnt.f
 ENDCAP       = 0.18    # Gat.c
-COLUMN_GAP   = 0.40
+COLUMN_GAP   = 0.25    # Gat.b1, between gates on neighbouring columns
 SPINE        = 0.36    # contacted poly spine
 SPINE_GAP    = 0.40    # spine to Activ
 BAR          = 0.26    # Metal1 over a contact row
+PAD          = 0.36    # Metal1 pad height under a Via1, M1.d area
+METAL1_SPACE = 0.18    # M1.b
 VIA          = 0.19
 LINE         = 0.30    # Metal2 to Metal4, under the wide-metal width
 PITCH        = 0.80
 GRID_GAP     = 1.20
+TAB          = 0.25    # frame corner to its Via1
 TIE          = 0.30    # tie Activ width
 TIE_PITCH    = 1.00    # contacts along a tie, within LU.d
 TIE_SPACE    = 0.50    # grid Activ to tie Activ, above and below
 PSD_GROW     = 0.05
 PSD_PFET     = 0.40    # pSD.i1
 NWELL_TIE    = 0.70    # NWell past its n-tie
-HOLE_MARGIN  = 1.00    # hole edge to Activ in the isolated well
+HOLE_MARGIN  = 0.62    # hole edge to its p-tie Activ, NW.f1
 RING         = 1.54    # NWell ring width
 RING_TIE     = 0.62    # ring edge to its n-tie, NW.e1
 NBULAY_GROW  = 0.77    # nBuLay past the hole
@@ -109,7 +113,9 @@ class Device:
     """Columns of Activ crossed by gate rows; nodes[k] is the row below gate k.
 
     A node None is an uncontacted inner node of a stack, and a node starting
-    with '.' is joined across the columns only.
+    with '.' is joined across the columns only. gates names each row's gate
+    where they differ: rows on gate reach the spine at the left, the others
+    a second spine at the right.
     """
     columns: int
     width: float
@@ -117,6 +123,7 @@ class Device:
     gate: str
     nodes: list
     pmos: bool = False
+    gates: list = None
 
 
 @dataclass
@@ -202,9 +209,17 @@ class Core:
         the spine a Metal2 line at the left; every line rises to the channel.
         """
         rows = len(device.nodes) - 1
+        gates = device.gates or [device.gate] * rows
+        left_rows = [k for k in range(rows) if gates[k] == device.gate]
+        right_rows = [k for k in range(rows) if gates[k] != device.gate]
+        if len(set(gates)) > 2 or not left_rows:
+            raise ValueError(f"grid on {device.gate}: gates {sorted(set(gates))} need more than two spines")
+        if right_rows and device.length + SD_ROW - BAR - PAD < 2 * METAL1_SPACE:
+            raise ValueError(f"grid on {device.gate}: L = {device.length} um leaves no room for the right spine's pads")
         activ_left = x + SPINE + SPINE_GAP
         column_pitch = device.width + COLUMN_GAP
         activ_right = activ_left + device.columns * column_pitch - COLUMN_GAP
+        right_spine = activ_right + SPINE_GAP
         top = y + (rows + 1) * SD_ROW + rows * device.length
 
         def node_y(k):
@@ -219,26 +234,45 @@ class Core:
             self.rect(ACTIV, left, y, left + device.width, top)
         for k in range(rows):
             centre = gate_y(k)
-            self.rect(GATPOLY, x, centre - device.length / 2, activ_right + ENDCAP, centre + device.length / 2)
+            if k in left_rows:
+                self.rect(GATPOLY, x, centre - device.length / 2, activ_right + ENDCAP, centre + device.length / 2)
+            else:
+                self.rect(GATPOLY, activ_left - ENDCAP, centre - device.length / 2, right_spine + SPINE,
+                          centre + device.length / 2)
         if device.pmos:
             self.rect(PSD, activ_left - PSD_PFET, y - PSD_PFET, activ_right + PSD_PFET, top + PSD_PFET)
 
-        # Gate spine, contacted at each gate row
-        self.rect(GATPOLY, x, gate_y(0) - device.length / 2, x + SPINE, gate_y(rows - 1) + device.length / 2)
+        # Left spine, contacted at each of its rows, Metal1 to one Via1
+        low, high = gate_y(left_rows[0]), gate_y(left_rows[-1])
+        self.rect(GATPOLY, x, low - device.length / 2, x + SPINE, high + device.length / 2)
         spine_x = x + SPINE / 2
-        for k in range(rows):
+        for k in left_rows:
             self.square(CONT, spine_x, gate_y(k), CUT)
-        strip_bottom = min(gate_y(0) - 0.15, gate_y(rows - 1) - 0.25)
-        self.rect(METAL1, spine_x - BAR / 2, strip_bottom, spine_x + BAR / 2, gate_y(rows - 1) + 0.15)
-        self.square(VIA1, spine_x, gate_y(rows - 1), VIA)
+        strip_bottom = min(low - 0.15, high - 0.25)
+        self.rect(METAL1, spine_x - BAR / 2, strip_bottom, spine_x + BAR / 2, high + 0.15)
+        self.square(VIA1, spine_x, high, VIA)
         placed = Placed(x, 0.0, top)
-        placed.pins.append((device.gate, spine_x, gate_y(rows - 1) - 0.15))
+        placed.pins.append((device.gate, spine_x, high - 0.15))
+
+        # Right spine: a pad and Via1 at each of its rows, joined on Metal2,
+        # since the source and drain bars cross it on Metal1
+        bus_start = activ_right + 0.6
+        if right_rows:
+            low, high = gate_y(right_rows[0]), gate_y(right_rows[-1])
+            self.rect(GATPOLY, right_spine, low - device.length / 2, right_spine + SPINE, high + device.length / 2)
+            pad_x = right_spine + SPINE / 2
+            for k in right_rows:
+                self.square(CONT, pad_x, gate_y(k), CUT)
+                self.rect(METAL1, pad_x - BAR / 2, gate_y(k) - PAD / 2, pad_x + BAR / 2, gate_y(k) + PAD / 2)
+                self.square(VIA1, pad_x, gate_y(k), VIA)
+            placed.pins.append((gates[right_rows[0]], pad_x, low - 0.15))
+            bus_start = pad_x + PITCH
 
         # Source and drain rows
         cuts = max(1, int((device.width - 2 * CUT_ACTIV + CUT_PITCH - CUT) / CUT_PITCH))
         span = cuts * CUT_PITCH - (CUT_PITCH - CUT)
         bused = [net for net in dict.fromkeys(device.nodes) if net and not net.startswith(".")]
-        bus_x = {net: activ_right + 0.6 + k * PITCH for k, net in enumerate(bused)}
+        bus_x = {net: bus_start + k * PITCH for k, net in enumerate(bused)}
         first_cut = activ_left + (device.width - span) / 2
         for k, net in enumerate(device.nodes):
             if net is None:
@@ -256,7 +290,8 @@ class Core:
         for net, line_x in bus_x.items():
             lowest = min(node_y(k) for k, node in enumerate(device.nodes) if node == net)
             placed.pins.append((net, line_x, lowest - 0.15))
-        placed.right = (max(bus_x.values()) if bus_x else activ_right + ENDCAP) + LINE / 2
+        last = right_spine + SPINE if right_rows else activ_right + ENDCAP
+        placed.right = (max(bus_x.values()) if bus_x else last) + LINE / 2
         return placed
 
     # ------------------------------------------------------------------------
@@ -275,7 +310,7 @@ class Core:
         box, frame_y = self.frame(grids, y, well != "nwell")
 
         # Frame pin on a Metal1 tab past the corner, where Via1 gets its endcap
-        tab_x = box[2] + 0.25
+        tab_x = box[2] + TAB
         self.rect(METAL1, box[2] - TIE, frame_y - BAR / 2, box[2] + 0.5, frame_y + BAR / 2)
         self.square(VIA1, tab_x, frame_y, VIA)
         risers = [(frame_net, tab_x, frame_y - 0.15)]
@@ -334,7 +369,7 @@ class Core:
         self.tie(left, top - TIE, right, top, False)
         self.tie(left, bottom, left + TIE, top, False, crossing=True)
         self.tie(right - TIE, bottom, right, top, False, crossing=True)
-        pin_x = right - TIE - 0.6
+        pin_x = max(right - TIE - 0.6, frame[2] + TAB + PITCH)    # clear of the frame's riser
         self.square(VIA1, pin_x, top - TIE / 2, VIA)
         return outer, ("vdd", pin_x, top - TIE / 2 - 0.15)
 
@@ -357,15 +392,52 @@ class Core:
 # ----------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ----------------------------------------------------------------------------
+def finger(size):
+    return size.w / size.ng
+
+
+def stack(size, gate, top, bottom):
+    """One unit of series segments, a column per finger; inner rows joined only across a unit's own fingers."""
+    inner = [None if size.ng == 1 else f".s{k}" for k in range(size.segments - 1)]
+    return Device(size.ng, finger(size), size.l, gate, [top, *inner, bottom])
+
+
+def m1_array(size, on):
+    """All M1 units in one grid, each unit on its own gate rows, the units on VTD at the centre.
+
+    A unit spans the divisor of its fingers as rows that keeps the grid
+    closest to square.
+    """
+    units = size.units
+    best = None
+    for rows in (r for r in range(1, size.ng + 1) if size.ng % r == 0):
+        width = size.ng // rows * (finger(size) + COLUMN_GAP) + 2 * SPINE + 2 * SPINE_GAP + 3 * PITCH
+        height = units * rows * (size.l + SD_ROW)
+        ratio = abs(math.log(width / height))
+        if best is None or ratio < best[0]:
+            best = (ratio, rows)
+    rows = best[1]
+    first = (units - on) // 2
+    gates = ["vtd" if first <= unit < first + on else "g1h" for unit in range(units) for _ in range(rows)]
+    return Device(size.ng // rows, finger(size), size.l, "vtd", alternate("vts", "vtd", units * rows), gates=gates)
+
+
+def switch(size, gate, source, drain, pmos=False):
+    return fingered(size.ng, finger(size), size.l, gate, source, drain, pmos)
+
+
 def rows_of_core():
     """Each row as (devices, frame net, well)."""
-    pair_finger = PAIR_W / PAIR_FINGERS
-    columns, rows = split(PAIR_FINGERS, pair_finger, PAIR_L)
-    n1 = Device(columns, pair_finger, PAIR_L, "g12", alternate("vss", "g12", rows))
-    n2 = Device(columns, pair_finger, PAIR_L, "g12", alternate("d3", "n2d", rows))
-    side = dummy(1, pair_finger, PAIR_L, rows)
-    corner = dummy(1, pair_finger, PAIR_L, PAIR_DUMMY_ROWS)
-    edge = dummy(columns, pair_finger, PAIR_L, PAIR_DUMMY_ROWS)
+    n1_size, n2_size = SIZES["N1"], SIZES["N2"]
+    if n1_size != Size(n2_size.w, n2_size.l, n2_size.ng) or n2_size.units != 8 or n1_size.units != 1:
+        raise ValueError("the 3x3 centroid needs N1 and eight N2 units of one size")
+    pair_finger = finger(n1_size)
+    columns, rows = split(n1_size.ng, pair_finger, n1_size.l)
+    n1 = Device(columns, pair_finger, n1_size.l, "g12", alternate("vss", "g12", rows))
+    n2 = Device(columns, pair_finger, n1_size.l, "g12", alternate("d3", "n2d", rows))
+    side = dummy(1, pair_finger, n1_size.l, rows)
+    corner = dummy(1, pair_finger, n1_size.l, PAIR_DUMMY_ROWS)
+    edge = dummy(columns, pair_finger, n1_size.l, PAIR_DUMMY_ROWS)
 
     # N1 at the centre of the 3x3, dummies all round
     plan = [[corner, edge, edge, edge, corner],
@@ -375,29 +447,27 @@ def rows_of_core():
             [corner, edge, edge, edge, corner]]
     core_rows = [(devices, "vss", None) for devices in plan]
 
-    segments = [".n3" + chr(ord("a") + k) for k in range(N3_SEGMENTS - 1)]
-    n3 = Device(N3_FINGERS, N3_FINGER_W, N3_L, "vtd", ["d3", *segments, "vss"])
-    n5 = fingered(N5_FINGERS, N5_W / N5_FINGERS, N5_L, "vtd", "n2d", "ref")
-    switches = [Device(1, SWITCH_N_W, SWITCH_N_L, "sel_wide", ["vtd", "g4w"]),      # XSN
-                Device(1, SWITCH_N_W, SWITCH_N_L, "sel_high", ["vss", "g4w"]),      # XSD
-                Device(1, SWITCH_N_W, SWITCH_N_L, "sel_high", ["vtd", "g1h"]),      # XTN
-                Device(1, SWITCH_N_W, SWITCH_N_L, "sel_wide", ["vts", "g1h"])]      # XTD
+    # N3 as one stack of segments; N5 and the NMOS switches beside it
+    n3 = stack(SIZES["N3"], "vtd", "d3", "vss")
+    n5 = switch(SIZES["N5"], "vtd", "n2d", "ref")
+    switches = [switch(SIZES["SN"], "sel_wide", "vtd", "g4w"),
+                switch(SIZES["SD"], "sel_high", "vss", "g4w"),
+                switch(SIZES["TN"], "sel_high", "vtd", "g1h"),
+                switch(SIZES["TD"], "sel_wide", "vts", "g1h")]
     core_rows.append(([n3, n5, *switches], "vss", None))
 
     # N4 units with dummies at both ends
-    stack = ["vts", *[None] * (N4_SEGMENTS - 1), "vss"]
-    n4_dummy = dummy(1, N4_W, N4_L, N4_SEGMENTS)
-    n4 = ([n4_dummy] + [Device(1, N4_W, N4_L, "vtd", stack) for _ in range(N4_ON)]
-          + [Device(1, N4_W, N4_L, "g4w", stack) for _ in range(N4_SWITCHED)] + [n4_dummy])
+    n4_size = SIZES["N4"]
+    n4_dummy = dummy(n4_size.ng, finger(n4_size), n4_size.l, n4_size.segments)
+    n4 = ([n4_dummy] + [stack(n4_size, "vtd", "vts", "vss") for _ in range(N4_ON)]
+          + [stack(n4_size, "g4w", "vts", "vss") for _ in range(n4_size.units - N4_ON)] + [n4_dummy])
     core_rows.append((n4, "vss", None))
 
-    pmos = [Device(1, SWITCH_P_W, SWITCH_P_L, "sel_high", ["vtd", "g4w"], pmos=True),   # XSP
-            Device(1, SWITCH_P_W, SWITCH_P_L, "sel_wide", ["vtd", "g1h"], pmos=True)]   # XTP
+    pmos = [switch(SIZES["SP"], "sel_high", "vtd", "g4w", pmos=True),
+            switch(SIZES["TP"], "sel_wide", "vtd", "g1h", pmos=True)]
     core_rows.append((pmos, "vdd", "nwell"))
 
-    m1 = ([fingered(M1_FINGERS, M1_FINGER_W, M1_L, "vtd", "vtd", "vts") for _ in range(M1_ON)]
-          + [fingered(M1_FINGERS, M1_FINGER_W, M1_L, "g1h", "vtd", "vts") for _ in range(M1_SWITCHED)])
-    core_rows.append((m1, "vts", "isolated"))
+    core_rows.append(([m1_array(SIZES["M1"], M1_ON)], "vts", "isolated"))
     return core_rows
 
 

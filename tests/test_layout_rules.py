@@ -1,6 +1,7 @@
 # ============================================================================
-# test_layout_rules.py   own LU.b and wide-metal checks on small GDS files
+# test_layout_rules.py   own LU.b and wide-metal checks, the core's drawing
 # ============================================================================
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -209,3 +210,55 @@ def test_layout_without_n_plus_fails(tmp_path, capsys):
     code, _, err = measure(tmp_path, tie(0, 0), capsys)
     assert code == 2
     assert "nothing to measure" in err
+
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+def load_core_layout():
+    spec = importlib.util.spec_from_file_location("ptat_core_layout", ROOT / "layout" / "ptat_core.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_core(module, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(module.build())
+    library.write_gds(path)
+    return path
+
+
+# Every count and size moved from the drawn one
+RESIZED = {"N1": (400.0, 1.5, 40, 1, 1), "N2": (400.0, 1.5, 40, 1, 8), "N5": (6.0, 3.0, 2, 1, 1),
+           "N3": (6.0, 8.0, 20, 5, 1), "N4": (0.6, 9.0, 2, 5, 6), "M1": (6.0, 0.6, 20, 1, 8),
+           "SP": (2.0, 0.5, 2, 1, 1)}
+
+
+@pytest.mark.parametrize("resized", [False, True])
+def test_core_passes_own_rules_as_drawn_and_resized(tmp_path, capsys, resized):
+    core = load_core_layout()
+    if resized:
+        core.SIZES.update({name: core.Size(*size) for name, size in RESIZED.items()})
+    code = layout_rules.main([str(write_core(core, tmp_path / "core.gds"))])
+    assert code == 0, capsys.readouterr().err
+
+
+def test_m1_units_on_vtd_sit_at_the_centre():
+    core = load_core_layout()
+    grid = core.m1_array(core.Size(4.8, 2.2, 16, 1, 8), 3)
+    units = [grid.gates[k] for k in range(0, len(grid.gates), len(grid.gates) // 8)]
+    assert units == ["g1h", "g1h", "vtd", "vtd", "vtd", "g1h", "g1h", "g1h"]
+    assert grid.columns * len(grid.gates) == 8 * 16
+    assert grid.nodes[0] == "vts" and grid.nodes[-1] == "vts"
+
+
+def test_grid_refuses_a_third_gate_and_a_short_right_spine():
+    core = load_core_layout()
+    cell = core.Core()
+    three = core.Device(4, 0.3, 2.2, "vtd", core.alternate("vts", "vtd", 3), gates=["vtd", "g1h", "g4w"])
+    with pytest.raises(ValueError, match="two spines"):
+        cell.grid(0.0, 0.0, three)
+    short = core.Device(4, 0.3, 0.45, "vtd", core.alternate("vts", "vtd", 2), gates=["vtd", "g1h"])
+    with pytest.raises(ValueError, match="right spine"):
+        cell.grid(0.0, 0.0, short)
