@@ -106,8 +106,8 @@ table below gives their state in this design.
        the transient's own end value, both power-up rows pass.
      - serious
      - The power-up benches measure settling against the running-core VOUT
-       from an operating point at the same corner, temperature and range, in
-       both ranges. A run that ends outside the 1 C band reports the whole
+       of a DC sweep down from the hot end to the same corner, temperature
+       and range, in both ranges. A run that ends outside the 1 C band reports the whole
        window, which fails the row.
      - power_up_fast and power_up_slow, and the planted fault
        startup_pullup_off, which the power_up_fast row catches
@@ -115,10 +115,11 @@ table below gives their state in this design.
      - trim_wide is judged in the configuration of kind models, which
        simulates the schematic core, so a wrongly drawn N3 or N4 would pass.
      - serious
-     - Not built yet. The core's layout, a configuration of kind analog for
-       ptat_core and a transfer bench on the extracted core come with the
-       layout.
-     - listed in signoff/pending (ptat_core_extracted)
+     - The core is drawn, and signoff/montane_therm.toml simulates its
+       extraction in every row. signoff/ptat_core.toml, of kind analog,
+       holds trim_wide_extracted with the other blocks on their schematics.
+     - ``signoff run signoff/ptat_core.toml`` and every row of
+       ``signoff run signoff/montane_therm.toml``
 
 3. Review of the changed plan
 =============================
@@ -175,5 +176,102 @@ representative buffer. The table gives each failing case and the fix taken.
        (VTS = 0 V) after gmin and source stepping failed. A bench that reads
        it would read a dead core.
      - minor
-     - FIX_P5
-     - COVER_P5
+     - DC sweeps run from the hot end down, where Newton finds the running
+       core, and every operating point a bench reads is the last point of
+       such a sweep. Transients start from 0 V with a 10 us supply ramp and
+       100 us before their first event. Where Newton still fails, the
+       operating point comes from a 500 us power-up transient. Every bench
+       that reads an operating point prints the core current. The
+       power-up, kick-back and open-RANGE benches refuse one under 0.25 uA,
+       half the least branch current, and so does the row core_running.
+     - the row core_running (transfer's least core current over both
+       sweeps, at every corner) and the tests of ``montane.measure``
+
+4. Review of the whole circuit
+==============================
+
+The first whole circuit met every locked row at tt, ss_cold and ff_hot on its
+schematic. Its review read netlists, operating points and waveforms, and
+reran the benches at more supplies, temperatures and seeds. The table gives
+each failing case on that design, the fix in this design and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - M1 used 0.15 um fingers, N3 and N4 0.20 um, outside the model's
+       W of 0.30 to 10 um, and N3, N4 and the mirror were longer than
+       10 um. M1 at 0.30 um and the same W/L moved the wide slope from
+       1.734 to 1.317 mV/K and the slope ratio from -2.7 to +16.0 % at tt.
+     - serious
+     - FIX_C1
+     - ``make width-skew`` (design notes, section 6) and the finger check
+       ``python3 -m montane.device_range`` in the test command
+   * - C2
+     - On 100 samples at tt the untrimmed error had a mean of -0.12 C and
+       a sigma of 2.86 C, a band of -8.70 to +8.47 C against 8 C. The
+       error tracked the core current.
+     - serious
+     - FIX_C2
+     - ``make spread-100`` and ``make spread-breakdown`` (design notes,
+       section 7), and the spread row on 30 seeds
+   * - C3
+     - The phase margin was 59.7 deg at ff, 3.6 V and -40 C, because the
+       triode nulling device with its gate on VDD fell to 41.5 kohm.
+     - serious
+     - The nulling resistor is an rhigh poly resistor of 1 um x 70 um,
+       which does not follow the supply.
+     - ``make stability-box`` over every process corner at 3.0 and 3.6 V
+       and -40 and 125 C (design notes, section 8)
+   * - C4
+     - With RANGE at 1.5 V the output was 0.188 V and IDD 97.6 uA.
+     - serious
+     - RANGE has a pull-down of sixteen long NMOS segments with their gates
+       on VDD, so an open pin selects the wide range, and a Schmitt trigger
+       of 10 um gates drives the switches.
+     - the bench range_open and the project's rows range_open_current,
+       range_open_error and range_mid_defined at every corner
+   * - C5
+     - The VTD cascode left saturation at ss, 3.0 V and 70 C in the
+       high-gain range (VDS 0.185 V against VDSAT 0.201 V).
+     - serious
+     - FIX_C5
+     - the bench headroom and the project's row saturation_margin, held at
+       50 mV over both ranges at every corner
+   * - C6
+     - No bench opened the ADC's sampling switch.
+     - serious
+     - A bench opens the switch, resets the 2 pF capacitor to 0 V and to
+       VDD and closes it again with 1 ns edges.
+     - the bench kickback and the project's row kickback_settling at -40
+       and 70 C at every corner
+   * - C7
+     - N2's VDS differed from N1's by up to 0.63 V in the high-gain range,
+       about +2.9 % on the ratio through drain-induced barrier lowering.
+     - minor
+     - FIX_C7
+     - ``make ratio-budget`` (design notes, section 3)
+   * - C8
+     - The spread bench held a nominal line typed in from another run.
+     - minor
+     - The bench sets the kit's mismatch parameters to zero after the
+       sample, resets and takes the nominal output and slope from the same
+       netlist in the same run.
+     - the spread row, whose samples print vout_nominal_v
+   * - C9
+     - power_up_slow read 0 us whatever the start-up did.
+     - minor
+     - The power-up benches also print the supply at which the output
+       enters its 1 C band in both ranges.
+     - power_up_slow, quoted in the datasheet's results (section 2)
+
+The review also found comments with wrong numbers. The start-up, pull-up,
+buffer tail and output-stage comments now give the ranges simulated over the
+corners.

@@ -13,28 +13,28 @@
 XNS1  bias_su bias_su vss vss  sg13_hv_nmos w=2u l=4u    $ sense diode, quarter core current
 XNS2  kill    bias_su vss vss  sg13_hv_nmos w=8u l=4u    $ 4x sense, sinks the core current
 
-* The pull-up is a stack of twenty 10 um segments, 0.3 um x 200 um in all.
-* It gives 80 to 250 nA over corners, well below the sense sink.
-XPU01  pu1   vss vdd   vdd  sg13_hv_pmos w=0.3u l=10u  $ segment, 0.3 um x 10 um
-XPU02  pu2   vss pu1   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU03  pu3   vss pu2   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU04  pu4   vss pu3   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU05  pu5   vss pu4   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU06  pu6   vss pu5   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU07  pu7   vss pu6   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU08  pu8   vss pu7   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU09  pu9   vss pu8   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU10  pu10  vss pu9   vdd  sg13_hv_pmos w=0.3u l=10u
-XPU11  pu11  vss pu10  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU12  pu12  vss pu11  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU13  pu13  vss pu12  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU14  pu14  vss pu13  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU15  pu15  vss pu14  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU16  pu16  vss pu15  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU17  pu17  vss pu16  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU18  pu18  vss pu17  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU19  pu19  vss pu18  vdd  sg13_hv_pmos w=0.3u l=10u
-XPU20  kill  vss pu19  vdd  sg13_hv_pmos w=0.3u l=10u
+* The pull-up is a stack of twenty 10 um segments, 0.35 um x 200 um in all.
+* It gives 98 to 279 nA over corners, well below the sense sink.
+XPU01  pu1   vss vdd   vdd  sg13_hv_pmos w=0.35u l=10u  $ segment, 0.35 um x 10 um
+XPU02  pu2   vss pu1   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU03  pu3   vss pu2   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU04  pu4   vss pu3   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU05  pu5   vss pu4   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU06  pu6   vss pu5   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU07  pu7   vss pu6   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU08  pu8   vss pu7   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU09  pu9   vss pu8   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU10  pu10  vss pu9   vdd  sg13_hv_pmos w=0.35u l=10u
+XPU11  pu11  vss pu10  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU12  pu12  vss pu11  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU13  pu13  vss pu12  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU14  pu14  vss pu13  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU15  pu15  vss pu14  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU16  pu16  vss pu15  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU17  pu17  vss pu16  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU18  pu18  vss pu17  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU19  pu19  vss pu18  vdd  sg13_hv_pmos w=0.35u l=10u
+XPU20  kill  vss pu19  vdd  sg13_hv_pmos w=0.35u l=10u
 
 * ----------------------------------------------------------------------------
 * Injectors
