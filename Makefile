@@ -5,7 +5,7 @@ CONFIG   := signoff/montane_therm.toml
 PYTHON   := python3
 SIM_DIR  := build/signoff/montane_therm.sim.transfer/spec/transfer/tt
 
-.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench stability-box crossings layout layout-png clean
+.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench stability-box crossings width-skew spread-100 spread-breakdown layout layout-png clean
 
 # ----------------------------------------------------------------------------
 # Main job: transfer at typical, both ranges, with its plot
@@ -63,6 +63,18 @@ stability-box:
 # Each block's shortest bench at the corner crossings, table in build/crossings
 crossings:
 	$(PYTHON) -m montane.crossings
+
+# Transfer with every finger 20 nm narrower and 20 nm wider, table in build/skew
+width-skew:
+	$(PYTHON) -m montane.skew
+
+# Untrimmed spread on 100 mismatch samples at typical
+spread-100:
+	signoff sim $(CONFIG) spread --corner tt --samples 100 -j 3
+
+# Spread of each device group with mismatch off on every other device
+spread-breakdown:
+	$(PYTHON) -m montane.spread_breakdown
 
 # ----------------------------------------------------------------------------
 # Layout of the core

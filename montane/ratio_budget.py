@@ -4,10 +4,10 @@
 """Usage: python3 -m montane.ratio_budget [--corner NAME] [--jobs N]
 
 Copies ip/, benches/, signoff/ and montane/ to build/ratio_budget/VARIANT/,
-makes one change to the copy's ip/ptat_core.spice, runs the transfer bench
-there with signoff sim and reads ratio_error_pct. The square-law triode term
-is the closed form on the W/L of N3 and N4. Prints the terms and writes
-build/ratio_budget/terms.csv.
+makes one change to the copy's ip/ptat_core.spice, runs the transfer bench on
+the schematics there with signoff sim and reads ratio_error_pct. The
+square-law triode term is the closed form on the W/L of N3 and N4. Prints the
+terms and writes build/ratio_budget/terms.csv.
 """
 
 import argparse
@@ -36,8 +36,11 @@ CORE_END    = ".ends ptat_core"
 
 N3          = "XN3"
 N4_ALWAYS   = ("XN4a", "XN4b", "XN4c")
-N4_WIDE     = ("XN4d", "XN4e", "XN4f", "XN4g")
+N4_WIDE     = ("XN4d", "XN4e", "XN4f")
 N12         = ("XN1",) + tuple(f"XN2{unit}" for unit in "abcdefgh")
+N2          = tuple(f"XN2{unit}" for unit in "abcdefgh")
+N2_DRAIN    = "n2d"
+N1_DRAIN    = "g12"
 M1_PREFIX   = "XM1"
 M1_HIGH_NET = "g1h"          # gate net of the M1 units enabled in the high-gain range only
 M1_SWITCH   = ("XTN", "XTP", "XTD")
@@ -105,11 +108,26 @@ def device_params(text, name):
 
 
 def width_over_length(text, name):
-    params = device_params(text, name)
-    for key in ("w", "l"):
-        if key not in params:
-            raise BudgetError(f"{name}: no {key}=")
-    return spice_number(params["w"]) / spice_number(params["l"])
+    """W/L of one device, or of a series stack of equal segments.
+
+    A stack is the instances named name followed by one segment letter or
+    number (XN3a to XN3d, XN4a1 to XN4a4); its W/L is W over the summed L.
+    """
+    names = [line.split()[0] for line in text.splitlines()
+             if line.split() and re.fullmatch(rf"{re.escape(name)}[a-z0-9]?", line.split()[0], re.IGNORECASE)]
+    if not names:
+        raise BudgetError(f"{name}: no such device line")
+    widths, length = set(), 0.0
+    for item in names:
+        params = device_params(text, item)
+        for key in ("w", "l"):
+            if key not in params:
+                raise BudgetError(f"{item}: no {key}=")
+        widths.add((spice_number(params["w"]), params.get("ng", "1")))
+        length += spice_number(params["l"])
+    if len(widths) != 1:
+        raise BudgetError(f"{name}: segments of unequal width")
+    return widths.pop()[0] / length
 
 
 def triode_ratios(text):
@@ -191,11 +209,25 @@ def _n12_low_ic(text):
     return scale_params(text, N12, ("w", "ng"), IC_SCALE)
 
 
+def _n2_drain_at_n1(text):
+    """N2's drains held at N1's drain voltage by a series source."""
+    lines = text.splitlines(keepends=True)
+    for name in N2:
+        index = _find_device(lines, name)
+        tokens = lines[index].split()
+        if tokens[1] != N2_DRAIN:
+            raise BudgetError(f"{name}: drain {tokens[1]}, expected {N2_DRAIN}")
+        lines[index] = lines[index].replace(f" {N2_DRAIN} ", " n2x ", 1)
+    line = f"Edrain {N2_DRAIN} n2x {N2_DRAIN} {N1_DRAIN} 1   $ N2's drains at VDS of N1"
+    return insert_before_end("".join(lines), line)
+
+
 VARIANTS = {
     "baseline":    _baseline,
     "m1_bypassed": _m1_bypassed,
     "m1_fixed":    _m1_fixed,
     "n12_low_ic":  _n12_low_ic,
+    "n2_drain_at_n1": _n2_drain_at_n1,
 }
 
 
@@ -250,7 +282,7 @@ def prepare(variant, out_dir, root=ROOT):
 def run_variant(variant, out_dir, corner):
     """ratio_error_pct of one variant. Raises BudgetError."""
     folder = prepare(variant, out_dir)
-    command = [SIGNOFF, "sim", CONFIG, BENCH, "--corner", corner, "-j", "1"]
+    command = [SIGNOFF, "sim", CONFIG, BENCH, "--corner", corner, "--schematic", "-j", "1"]
     log = folder / "sim.log"
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -308,6 +340,8 @@ def budget(results, a_wide, a_high, corner):
          f"baseline minus n12_low_ic, N1/N2 w and ng x{IC_SCALE}"),
         ("M1 range switching", base - results["m1_fixed"], True,
          "baseline minus m1_fixed, high-gain-only units removed"),
+        ("N1/N2 drain voltages", base - results["n2_drain_at_n1"], True,
+         "baseline minus n2_drain_at_n1, N2's drains held at N1's"),
         ("M1 bypassed, VTS = VTD", base - results["m1_bypassed"], False,
          "baseline minus m1_bypassed, M1 replaced by 1 milliohm"),
     ]
@@ -315,7 +349,10 @@ def budget(results, a_wide, a_high, corner):
     rows.append(("residual", base - summed, False, "baseline minus the summed terms"))
     rows.append(("baseline", base, False, f"{BENCH} bench {FIGURE} at {corner}"))
     notes = [
-        "The summed terms are the triode, N1/N2 and M1 range switching rows.",
+        "The summed terms are the triode, N1/N2, M1 range switching and drain rows.",
+        "n2_drain_at_n1 puts a series source between N5 and N2 that holds N2's",
+        "drains at N1's drain voltage, so its row is the term that drain-induced",
+        "barrier lowering adds through their VDS difference.",
         "m1_bypassed puts Rbypass vtd vts 1m in place of M1, so VOUT follows",
         "VTD = VT + Vov and both slopes take the threshold drift of N3 and N4",
         "in place of m(T). That row is therefore not M1's term and is not summed.",

@@ -26,7 +26,6 @@ XN4c  vts vtd vss vss   sg13_hv_nmos w=1u l=100u         $ unit
 XN4d  vts g4w vss vss   sg13_hv_nmos w=1u l=100u         $ unit, wide only
 XN4e  vts g4w vss vss   sg13_hv_nmos w=1u l=100u         $ unit, wide only
 XN4f  vts g4w vss vss   sg13_hv_nmos w=1u l=100u         $ unit, wide only
-XN4g  vts g4w vss vss   sg13_hv_nmos w=1u l=100u         $ unit, wide only
 .ends ptat_core
 """
 
@@ -113,7 +112,7 @@ def test_triode_ratios_known_answer(tmp_path):
     path.write_text(CORE)
     a_wide, a_high = rb.triode_ratios(path.read_text())
     # N3 W/L = 0.25, unit W/L = 0.01
-    assert a_wide == pytest.approx(0.25 / 0.07, rel=1e-12)
+    assert a_wide == pytest.approx(0.25 / 0.06, rel=1e-12)
     assert a_high == pytest.approx(0.25 / 0.03, rel=1e-12)
 
 
@@ -190,3 +189,27 @@ def test_m1_units_split_by_gate():
 def test_m1_units_missing_raises():
     with pytest.raises(rb.BudgetError):
         rb.m1_units("XN3 d3 vtd vss vss sg13_hv_nmos w=1u l=1u\n")
+
+
+def test_triode_ratios_of_stacks():
+    text = """\
+XN3a  d3  vtd n31 vss  sg13_hv_nmos w=6u l=7.5u ng=12
+XN3b  n31 vtd vss vss  sg13_hv_nmos w=6u l=7.5u ng=12
+""" + "".join(f"XN4{u}{k} n{k} {'vtd' if u in 'abc' else 'g4w'} m{k} vss sg13_hv_nmos w=0.5u l=10u\n"
+              for u in "abcdef" for k in (1, 2))
+    a_wide, a_high = rb.triode_ratios(text)
+    # N3 W/L = 0.4, unit W/L = 0.025
+    assert a_wide == pytest.approx(0.4 / 0.15, rel=1e-12)
+    assert a_high == pytest.approx(0.4 / 0.075, rel=1e-12)
+    with pytest.raises(BudgetError, match="unequal"):
+        rb.triode_ratios(text.replace("XN3b  n31 vtd vss vss  sg13_hv_nmos w=6u", "XN3b  n31 vtd vss vss  sg13_hv_nmos w=5u"))
+
+
+def test_drain_variant_on_project_core():
+    text = (ROOT / "ip" / "ptat_core.spice").read_text()
+    held = rb.apply_variant("n2_drain_at_n1", text)
+    n2 = [line.split() for line in held.splitlines() if line.split()[:1] and line.split()[0].startswith("XN2")]
+    assert len(n2) == 8 and all(tokens[1] == "n2x" for tokens in n2)
+    assert "Edrain n2d n2x n2d g12 1" in held
+    with pytest.raises(BudgetError, match="drain"):
+        rb.apply_variant("n2_drain_at_n1", text.replace("XN2c   n2d", "XN2c   ref"))
