@@ -56,13 +56,15 @@ CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Phase margin over process, supply and temperature, table in build/box
+# Phase margin over process, supply and temperature, table in build/box.
+# Both long runs take the schematics; the drawn core is judged at the locked
+# corners of the sign-off.
 stability-box:
-	$(PYTHON) -m montane.box
+	$(PYTHON) -m montane.box --schematic
 
 # Each block's shortest bench at the corner crossings, table in build/crossings
 crossings:
-	$(PYTHON) -m montane.crossings
+	$(PYTHON) -m montane.crossings --schematic
 
 # Transfer with every finger 20 nm narrower and 20 nm wider, table in build/skew
 width-skew:

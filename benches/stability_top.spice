@@ -24,6 +24,6 @@ XDUT   VDD 0 RANGE VOUT   montane_therm
 XLOAD  VOUT VDD 0         adc_load
 
 * Stand-in for M1's well junction to its VDD ring, which Magic does not
-* extract, 0.20 to 0.25 pF on the drawn hole
-CISO   XDUT.vts VDD   250f
+* extract, 0.32 to 0.40 pF on the drawn hole
+CISO   XDUT.vts VDD   400f
 IINJ   0 xdut.vts         dc 0 ac 1n

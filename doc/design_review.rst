@@ -30,7 +30,7 @@ signoff/montane_therm.toml, and a run at every corner is
        passes 1.70 V.
      - serious
      - The transfer carries n_s. The N3/N4 ratio a was set from simulation,
-       4.21 wide and 9.82 high gain. n_s is fitted from a sweep of the N3/N4
+       4.67 wide and 9.35 high gain. n_s is fitted from a sweep of the N3/N4
        device at each corner and temperature (design notes, section 2).
      - transfer at every corner (gain_typical, window_low, window_high) and
        ``make gmid``
@@ -45,26 +45,27 @@ signoff/montane_therm.toml, and a run at every corner is
      - The 3 sigma budget filled the 8 C row and left nothing for the mean or
        the uncertainty of a 30-sample estimate.
      - serious
-     - N1/N2 units are 480 um2 each, smaller than the plan's 700 um2 to
-       meet linearity (design notes, section 4). The row is judged as mean
-       plus and minus 3 sigma and is met with 0.7 C of margin.
-     - spread, mean and 3 sigma in the README
+     - N1/N2 units are 1440 um2 each, twice the plan's 700 um2 (design
+       notes, section 7). The row is judged as mean plus and minus 3 sigma,
+       and 100 samples are run outside CI.
+     - spread, mean and 3 sigma in the README, and ``make spread-100``
    * - DR4
      - The slope-ratio terms did not close. Moderate inversion of N1/N2, the
        triode term, n_s and M1's term reached 6.4 %, and M1 units switched
        like N4 moved the wrong way.
      - serious
      - N1 stays below an inversion coefficient of 0.01. M1 is a unit array
-       with 2 units in the wide range and 14 in the high-gain range, so its
-       current density falls where the branch current rises.
+       with 3 units in the wide range and 8 in the high-gain range, so its
+       current density changes less than the branch current.
      - transfer's ratio_error_pct at every corner and ``make ratio-budget``,
        which prints each term from the transfer deck with one change each
    * - DR5
      - With 2 pF on VTD and 0.5 to 1.3 uA the 0.2 C settling takes 19 to
        22 us.
      - serious
-     - The disabled N4 units are switched off at the gate, N3, N4 and the always-on M1
-       units hold 261 um2 of gate on VTD, and the settling is simulated on the closed loop.
+     - The disabled N4 units are switched off at the gate, N3, N4 and the
+       always-on M1 units hold about 400 um2 of gate on VTD at a core
+       current near 1 uA, and the settling is simulated on the closed loop.
      - range_step at 0 and 70 C at every corner, with the fitted tail time
        constant
    * - DR6
@@ -147,7 +148,10 @@ representative buffer. The table gives each failing case and the fix taken.
        mirror at 0.42 uA. The mirror's gate line, about 1300 um2 of PMOS
        gate on the diode, is the slowest pole. N3 alone puts 1.34 pF on VTD.
      - serious
-     - FIX_P1
+     - The core current rose to about 1 uA at 27 C with a kept, and the
+       mirror's main devices are 361 um2 at W/L 1 in two 9.5 um segments.
+       range_step settles in 13.2 to 14.7 us on the schematics at the
+       three locked corners.
      - range_step at 0 and 70 C at every corner
    * - P2
      - The core alone gave sigma 2.24 C on 100 seeds, so mean and 3 sigma
@@ -155,21 +159,27 @@ representative buffer. The table gives each failing case and the fix taken.
        at 480 um2 a unit, N3 and N4 gave 1.49 C, of which 0.54 C came from
        the kit's 3 nm width shift on 0.30 um N4 segments.
      - serious
-     - FIX_P2
+     - N1/N2 units hold 1440 um2, N3 and N4 use 0.5 um fingers and each
+       enabled M1 set holds 81 um2. The breakdown now puts the mirror first
+       (design notes, section 7).
      - ``make spread-100`` and ``make spread-breakdown``
    * - P3
      - M1 enabled in proportion to the branch current did not centre the
        slope ratio. Two wide and four high-gain units of 10.8 um2 gave
        +6.5 % at tt, because M1's negative dm/dT is the same in both ranges.
      - serious
-     - FIX_P3
+     - M1 is eight units of 6 um x 4.5 um, three of them on in the wide
+       range. Its length came from a scan against N3's length (design
+       notes, section 4), and the ratio is -1.2 to -2.0 % at the locked
+       corners.
      - transfer's ratio_error_pct at every corner and ``make ratio-budget``
    * - P4
      - With 0.30 um fingers the run with every finger 20 nm narrower
        simulates 0.28 um, outside the model's range, so it cannot show that
        no row hinges on width.
      - minor
-     - FIX_P4
+     - N3 and N4 use 0.5 um fingers, M1 1 um, and every other device
+       0.35 um or more, so the narrow run stays inside the model's range.
      - ``make width-skew``
    * - P5
      - An operating point at ss and 25 C returned the zero state of the core
@@ -211,7 +221,10 @@ covers it.
        10 um. M1 at 0.30 um and the same W/L moved the wide slope from
        1.734 to 1.317 mV/K and the slope ratio from -2.7 to +16.0 % at tt.
      - serious
-     - FIX_C1
+     - Every device lies inside the range, with stacks for longer gates.
+       N3 and N4 share 0.5 um fingers, M1 uses 1 um fingers, and the slope
+       comes from a, the N4 unit counts (G = 6/3) and M1's current density.
+       A 20 nm finger error moves the slope by 0.3 %.
      - ``make width-skew`` (design notes, section 6) and the finger check
        ``python3 -m montane.device_range`` in the test command
    * - C2
@@ -219,7 +232,9 @@ covers it.
        a sigma of 2.86 C, a band of -8.70 to +8.47 C against 8 C. The
        error tracked the core current.
      - serious
-     - FIX_C2
+     - N1/N2 units went from 480 to 1440 um2, N3 and N4 to 0.5 um fingers
+       and each enabled M1 set to 81 um2, and the core current rose to
+       about 1 uA. SPREAD100_SHORT
      - ``make spread-100`` and ``make spread-breakdown`` (design notes,
        section 7), and the spread row on 30 seeds
    * - C3
@@ -242,7 +257,9 @@ covers it.
      - The VTD cascode left saturation at ss, 3.0 V and 70 C in the
        high-gain range (VDS 0.185 V against VDSAT 0.201 V).
      - serious
-     - FIX_C5
+     - G = 2 lowers VTD in the high-gain range, and the cascode bias device
+       of 0.5 um x 20 um lowers VBC. The VTD cascode keeps 0.110 V at that
+       corner.
      - the bench headroom and the project's row saturation_margin, held at
        50 mV over both ranges at every corner
    * - C6
@@ -256,7 +273,9 @@ covers it.
      - N2's VDS differed from N1's by up to 0.63 V in the high-gain range,
        about +2.9 % on the ratio through drain-induced barrier lowering.
      - minor
-     - FIX_C7
+     - N1/N2 gates are 2 um long, which cuts the drain-induced barrier
+       lowering, and the ratio budget shows the term at +0.58 %. N5's
+       comment gives the drain difference.
      - ``make ratio-budget`` (design notes, section 3)
    * - C8
      - The spread bench held a nominal line typed in from another run.

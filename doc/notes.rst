@@ -15,15 +15,16 @@ overdrive of VTD is n_s f(a) VD3 with f(a) = a + sqrt(a^2 - a). M1 is
 diode-connected from VTD to the N4 drains with its body on its source, and its
 source VTS is the output that the buffer takes. VTS is therefore the gate
 voltage of the N4 array less the gate voltage of M1, both at the loop current.
-RANGE switches N4 units d to g and M1 units c to n at their gates.
+
+The N4 array holds six equal units. Units a to c are always on and units d
+to f are on in the wide range only, switched at their gates, so the slope
+ratio G is 6/3 = 2. M1 holds eight equal units. Units a to c are on in both
+ranges and units d to h in the high-gain range only, so that M1's current
+density changes less than the branch current between the ranges.
 
 The buffer's input is VTS, the source of M1, and not VTD itself. VTD still
-carries the threshold of N4 and reaches 2.4 V in the high-gain range, outside
-the 0.30 to 1.70 V output window.
-
-The mirror ratios into the three core branches agree to 1e-4 over -40 to 125 C,
-and VD3 follows Vt ln 8 within -0.4 % and +1.1 % over the same span (scratch
-DC sweep of core, mirror and start-up at tt, first sizing of section 4).
+carries the threshold of N4 and reaches about 2.2 V in the high-gain range,
+outside the 0.30 to 1.70 V output window.
 
 2. Device fits
 ==============
@@ -79,89 +80,233 @@ This is why the high-gain output sits above the plan (section 4).
 3. Slope-ratio budget
 =====================
 
-``make ratio-budget`` runs the transfer deck at tt with one change each and
-prints the terms below. Its run on this design gave a baseline of -2.68 %.
+``make ratio-budget`` runs the transfer deck at tt on the schematics with one
+change each and prints the terms below. Its run on this design gave a
+baseline of -1.69 %.
 
 ==========================  ========  ==========================================
 Term                        Share     Obtained from
 ==========================  ========  ==========================================
-Triode square law           +3.98 %   closed form, a = 4.21 and 9.82
-Moderate inversion N1/N2    +0.29 %   N1/N2 at a quarter of their IC
-M1 range switching          +8.90 %   M1's high-gain-only units removed
-Rest                        -15.84 %  n_s with overdrive, M1 at fixed width
+Triode square law           +3.10 %   closed form, a = 4.67 and 9.35
+Moderate inversion N1/N2    -0.13 %   N1/N2 at a quarter of their IC
+M1 range switching          +4.29 %   M1's high-gain-only units removed
+N1/N2 drain voltages        +0.58 %   N2's drain held at N1's drain voltage
+Rest                        -9.54 %   n_s with overdrive, M1 at fixed width
 ==========================  ========  ==========================================
 
-The rest is larger than the plan's -2 % for n_s, because n_s rises with
-overdrive (section 2). The twelve high-gain-only units of M1 make up for it.
-Bypassing M1 with a small resistor does not isolate M1's term, because the
-output then carries the threshold drift of N4. That variant is printed and not
-summed.
+N2's drain follows VTD less the gate voltage of N5 and sits up to 0.6 V above
+N1's drain in the high-gain range. With 2 um gates on N1/N2 the term that
+this adds through drain-induced barrier lowering is +0.58 %. At 1 um it was
+about +2.9 %. The rest is larger than the plan's -2 % for n_s, because n_s
+rises with overdrive (section 2). M1's high-gain-only units make up for it.
 
-4. Linearity and output window
-==============================
+4. Sizing of the core
+=====================
 
-The two-point residual of the wide range and the high-gain output at 70 C were
-the hardest rows. VT of N4 less VT of M1 has no curvature. The bow of the
-residual and the positive 0 K intercept of the output both come from the
-overdrive of N4, which is convex in temperature. A long N3 reduces both, so N3
-takes most of the gate area on VTD, and narrow fingers on N3 and N4 keep that
-area within the settling budget. Narrow fingers on M1 raise its threshold,
-which lowers the high-gain output.
+Every finger of the core and the mirror lies inside the kit's stated model
+range. Gates longer than 10 um are stacks of equal segments, and N3, N4, M1
+and the mirror use fingers of 0.5 um or more, so a width error of 20 nm
+leaves them inside the range (section 6). The wide residual follows N3's
+length, which sets the curvature of N4's overdrive, more than it follows M1
+or N1/N2. Shorter gates on VTD settle faster but bend the wide transfer.
 
-The following table lists the sizings tried. Tries 1 to 3 are scratch DC
-sweeps of core, mirror and start-up at tt, and try 4 is the whole circuit
-under ``signoff sim signoff/montane_therm.toml transfer --corner tt``.
+The following table lists the sizings tried. Each row is
+``signoff sim signoff/montane_therm.toml BENCH --corner tt,ss_cold,ff_hot
+--schematic -j 3`` on the sizing named, with figures at tt unless noted.
 
-=====  ============================================================  ========  ==========  ==========
-Try    Change                                                        Slope     Residual    Output max
-                                                                     (mV/K)    (C)         (V)
-=====  ============================================================  ========  ==========  ==========
-1      N4 units 0.3 um x 45 um, N3 3 um x 15 um in 10 fingers,       1.43      3.69        1.64
-       M1 14.4 um x 3.6 um
-2      N4 and N3 fingers 0.5 um, a = 4.29, M1 W/L = 1 at 10 um       1.35      2.19        1.48
-3      a = 4.76, M1 as 4 units wide and 12 high gain                 1.69      2.70        1.86
-4      fingers 0.2 um, N3 32.6 um long, a = 4.21, M1 as 2 and 14     1.73      1.41        1.66
-       units of 0.15 um fingers, N1/N2 length 1 um
-=====  ============================================================  ========  ==========  ==========
+=====  ==========================================================  ========  ========  ==========  ==================================
+Try    Change                                                      Slope     Ratio     Residual    Other result
+                                                                   (mV/K)    (%)       (C)
+=====  ==========================================================  ========  ========  ==========  ==================================
+A1     mirror in 9.5 um segments, N3/N4 0.5 um fingers, M1 1 um    1.799     -4.20     1.43        saturation margin 16 mV at ss_cold
+       fingers, N1/N2 960 um2
+A2     M1 3.5 um long, cascode bias device 2 x 10 um               1.778     -3.49                 saturation margin 58 mV at ss_cold
+B1     N3 segments 7.5 um, M1 5 um long                            1.819     -1.84     1.49        spread sigma 2.14 C on 30 seeds
+C1     N1/N2 1440 um2, N3/N4 0.6 um fingers                                  -3.54                 range settling 17.5 us
+C2     N1/N2 1440 um2 only                                                   -1.71                 range settling 21.1 us at ss_cold
+D1     N3/N4 W/L raised, 1.27 uA core                              1.754     -0.24     2.08        trim_wide 2.22 C at ff_hot
+E4     N3 4 x 7.8 um, N4 6 x 9.72 um, M1 4.5 um, 0.98 uA core       1.818     -1.69     1.41        saturation margin 56 mV at ss_cold
+E5     E4 with the cascode bias device 0.5 um wide                 1.818     -1.69     1.41        the design
+=====  ==========================================================  ========  ========  ==========  ==================================
 
-Try 4 is the design. It departs from three area lines of the architecture's
-mismatch budget. N1/N2 units are 480 um2 instead of 700 um2, the N4 array
-holds 42 um2 instead of 50 um2, and the two wide-range M1 units hold 11 um2.
-The spread row is met with these sizes (README, section 2), with 0.7 C of
-margin on 8 C.
+E5 is the design. Its N1/N2 units hold 1440 um2 each, N3 and the N4 array
+hold 468 um2 and 175 um2, and each enabled M1 set at least 81 um2.
 
-5. Design failures
+5. Operating points
+===================
+
+The core is a self-biased loop with a zero-current state, and its N3 and N4
+stacks add inner nodes that carry a few hundred nanoamperes. At ss and
+-40 C, Newton's method from zero fails on the whole circuit, and gmin and
+source stepping fail too. The supply sweep of source stepping stops near
+1.26 V, where the core snaps on. Newton converges at the hot end of every
+corner and follows the running core down in 5 K steps. The ngspice default
+fallback, a 10 us transient, returned an operating point that was not yet
+settled (0.496 V instead of 0.477 V at -40 C on ss), so a wide-range residual
+of 11.2 C at ss_cold was a simulation error.
+
+The benches therefore work as follows.
+
+* DC temperature sweeps run from the hot end down, and an operating point
+  that a bench reads is the last point of such a sweep.
+* Transients start from 0 V with uic, the supply ramps in 10 us, and the
+  first event comes 100 us later.
+* The stability bench checks its AC operating point against the last point
+  of a sweep down from the hot end and refuses one more than 2 mV away.
+* Where Newton fails anyway, the operating point comes from a 500 us
+  power-up transient (``optran 1 1 1 100n 500u 0``).
+* The row core_running refuses a core below 0.25 uA in the transfer, and the
+  power-up, kick-back and open-RANGE benches refuse one as well.
+
+The extracted core holds some 800 finger devices, each with its own gmin. At
+the default 1e-12 S they pulled VTD 0.7 mV low along a temperature sweep and
+raised the extracted wide residual from 1.57 to 2.09 C at ff_hot. Both
+configurations set gmin to 1e-15 S.
+
+6. Width skew
+=============
+
+``make width-skew`` reruns the transfer on the schematics with every finger
+20 nm narrower and 20 nm wider. The table gives its run on this design.
+
+=======  ========  ========  ========  ==========  ==========  ========  ========
+Fingers  Corner    Slope     Ratio     trim_wide   trim_high   VOUT min  VOUT max
+                   (mV/K)    (%)       (C)         (C)         (V)       (V)
+=======  ========  ========  ========  ==========  ==========  ========  ========
+drawn    tt        1.818     -1.69     1.41        0.33        0.524     1.507
+drawn    ss_cold   1.831     -1.95     1.34        0.32        0.526     1.511
+drawn    ff_hot    1.806     -1.22     1.54        0.33        0.523     1.505
+-20 nm   tt        1.813     -1.52     1.44        0.33        0.526     1.507
+-20 nm   ss_cold   1.826     -1.77     1.37        0.33        0.528     1.512
+-20 nm   ff_hot    1.802     -1.04     1.57        0.33        0.525     1.505
++20 nm   tt        1.822     -1.85     1.39        0.33        0.523     1.506
++20 nm   ss_cold   1.835     -2.10     1.32        0.32        0.524     1.511
++20 nm   ff_hot    1.810     -1.37     1.51        0.33        0.522     1.504
+=======  ========  ========  ========  ==========  ==========  ========  ========
+
+The slope moves by 0.3 %, the ratio by 0.18 points and the wide residual by
+0.03 C, so no row hinges on the finger width.
+
+7. Mismatch
+===========
+
+``make spread-100`` runs the spread bench at tt on 100 mismatch samples.
+SPREAD100_TEXT
+
+``make spread-breakdown`` runs the spread bench with the kit's mismatch
+switched off on every device outside one group. The following table gives
+its run on 60 samples of the schematics.
+
+=========  ==========  =================
+Group      Sigma (C)   Share of variance
+=========  ==========  =================
+mirror     1.15        40 %
+N1/N2      0.87        23 %
+N3/N4      0.79        19 %
+M1         0.42        5 %
+buffer     0.41        5 %
+all        1.82        100 %
+=========  ==========  =================
+
+The mirror's main devices hold 361 um2 each at W/L 1. A mirror at W/L 0.5 of
+the same area raised the range settling to 18.6 us and left 10 of 30
+operating points without a solution, so the mirror keeps its share.
+
+8. Phase margin over the box
+============================
+
+BOX_TEXT
+
+9. Corner crossings
+===================
+
+CROSS_TEXT
+
+10. The drawn core
 ==================
 
-5.1 Unequal finger widths of N3 and N4
+LAYOUT_TEXT
+
+11. Design failures
+===================
+
+11.1 Unequal finger widths of N3 and N4
     The first core had N4 units 0.3 um wide and N3 3 um wide in one finger.
     The narrow-width shift of VT and of its temperature coefficient entered
     through the triode device, and the slope was 0.89 mV/K with a residual of
     6.7 C. N3 and N4 now share their finger width.
 
-5.2 Buffer pair with its well on the tail
+11.2 Buffer pair with its well on the tail
     With the pair's well on the tail node the input devices left saturation at
     0.3 V input at ff, and the loop gain fell to 51 dB. The well is on VDD,
     where body effect lifts the pair's gate-source voltage and the gain stays
     above 108 dB (scratch runs of the buffer alone).
 
-5.3 Device vectors in a DC sweep
+11.3 Device vectors in a DC sweep
     A device current such as @n.xdut.xcore.xn1.nsg13_hv_nmos[ids] is kept
     at the last sweep point only, unless it is saved before the sweep. The
     first transfer deck printed a constant core current. Every deck now saves
     the device vectors that it prints.
 
-5.4 Single-point temperature sweep
+11.4 Single-point temperature sweep
     A DC temperature sweep of one point gives scalars, which cannot be indexed,
-    and the spread deck failed in every sample. The deck uses an operating
-    point at the corner's 27 C.
+    and the spread deck failed in every sample. A sweep down from the hot end
+    now starts at least 5 K above the corner's temperature, so it always holds
+    two points or more.
 
-5.5 Trim residual and high-gain window
-    Tries 1 to 3 of section 4 left the wide residual at 2.2 to 3.7 C or the
-    high-gain output at 1.86 V. The overdrive of N4 bends with temperature and
-    carries a positive intercept. N3 was lengthened on 0.2 um fingers and M1
-    moved to narrow fingers, which met both rows at every corner.
+11.5 Trim residual and high-gain window of the first core
+    Early sizings of the first core left the wide residual at 2.2 to 3.7 C or
+    the high-gain output at 1.86 V. The overdrive of N4 bends with
+    temperature and carries a positive intercept. N3 was lengthened, which
+    met both rows at every corner.
 
-5.6 Narrow M1 units and spread
-    A first cut of try 4 used M1 units of 1.3 um2, and the untrimmed 3 sigma
-    reached 8.3 C. The units were enlarged to 5.3 um2, which gave 7.0 C.
+11.6 Narrow M1 units and spread
+    A first cut of the first core used M1 units of 1.3 um2, and the
+    untrimmed 3 sigma reached 8.3 C. Each enabled M1 set now holds 81 um2.
+
+11.7 Fingers outside the model's range
+    The first core took about a quarter of its wide slope from the narrow-width
+    drift of 0.15 um and 0.20 um fingers, which the model only extrapolates.
+    M1 at 0.30 um moved the slope ratio from -2.7 to +16.0 %. Every finger now
+    lies inside the range, the slope comes from a, the N4 unit counts and
+    M1's current density, and the test command checks every netlist with
+    ``python3 -m montane.device_range``.
+
+11.8 Untrimmed spread on 100 samples
+    The first core's 3 sigma was 7.0 C on the 30 locked seeds and 8.6 C on
+    100. The error tracked the core current. N1/N2 units went from 480 to
+    1440 um2, the N3/N4 fingers to 0.5 um and the M1 sets to 81 um2, and the
+    core current rose to about 1 uA at 27 C (section 7).
+
+11.9 Nulling resistor that follows the supply
+    A triode NMOS with its gate on VDD fell to 41.5 kohm at ff, 3.6 V and
+    -40 C, and the phase margin to 59.7 deg. The nulling resistor is an rhigh
+    resistor of 1 um x 70 um.
+
+11.10 RANGE without a defined state
+    At RANGE = 1.5 V the first circuit drew 97.6 uA and gave 0.19 V. A
+    pull-down of sixteen 0.35 um x 10 um segments and a Schmitt trigger of
+    10 um gates now hold the pin and the switches.
+
+11.11 VTD cascode out of saturation
+    At ss, 3.0 V and 70 C in the high-gain range the VTD cascode had VDS
+    0.185 V against VDSAT 0.201 V. G = 2 lowers VTD, and the cascode bias
+    device of 0.5 um x 20 um lowers VBC. The cascode now keeps 0.110 V.
+
+11.12 Operating points at the cold end
+    Newton, gmin and source stepping all failed at ss and -40 C, and
+    ngspice's 10 us transient fallback gave an unsettled point, which read as
+    a wide residual of 11.2 C. Section 5 gives the method that replaced it.
+    Nodesets of the loop's nodes did not make the operating point reliable,
+    and a nodeset taken in one range broke the other.
+
+11.13 gmin on the extracted core
+    With some 800 finger devices the default gmin of 1e-12 S moved VTD by
+    0.7 mV along the sweep and the extracted wide residual to 2.09 C at
+    ff_hot. gmin is 1e-15 S in both configurations.
+
+11.14 Power-up transient as the AC operating point
+    Forcing the stability bench's operating point from a 500 us power-up
+    transient failed with a time step too small at tt on the resized core.
+    The bench now tries Newton first and accepts an operating point only
+    where it agrees with the sweep from the hot end.

@@ -27,12 +27,12 @@ class Size:
 
 SIZES = {
     #            w      l     ng  segments  units
-    "N1": Size(480.0,  1.0,   48,  1,        1),
-    "N2": Size(480.0,  1.0,   48,  1,        8),    # ring of the 3x3 centroid
+    "N1": Size(720.0,  2.0,   72,  1,        1),
+    "N2": Size(720.0,  2.0,   72,  1,        8),    # ring of the 3x3 centroid
     "N5": Size(  4.0,  4.0,    1,  1,        1),
-    "N3": Size(  7.2,  9.5,   24,  4,        1),
-    "N4": Size(  0.3, 10.0,    1,  4,        6),
-    "M1": Size(  4.8,  2.2,   16,  1,        8),
+    "N3": Size(  7.5,  7.8,   15,  4,        1),
+    "N4": Size(  0.5,  9.72,   1,  6,        6),
+    "M1": Size(  6.0,  4.5,    6,  1,        8),
     "SN": Size(  0.5,  0.5,    1,  1,        1),
     "SD": Size(  0.5,  0.5,    1,  1,        1),
     "SP": Size(  1.0,  0.5,    1,  1,        1),
@@ -44,6 +44,7 @@ SIZES = {
 N4_ON           = 3        # N4 units always on, the rest switched
 M1_ON           = 3        # M1 units on VTD, the rest on G1H
 PAIR_DUMMY_ROWS = 2        # gate rows of the pair's dummy units above and below
+PAIR_PARTS      = 2        # grids a pair unit is split into, a substrate tie between them
 
 # ----------------------------------------------------------------------------
 # Kit layers (GDS layer, datatype)
@@ -431,20 +432,26 @@ def rows_of_core():
     n1_size, n2_size = SIZES["N1"], SIZES["N2"]
     if n1_size != Size(n2_size.w, n2_size.l, n2_size.ng) or n2_size.units != 8 or n1_size.units != 1:
         raise ValueError("the 3x3 centroid needs N1 and eight N2 units of one size")
+    # Each unit is split into grids side by side, so that the frame's ties
+    # between them keep every N+ part of the large units within LU.b. The
+    # unit as a whole stays close to square.
     pair_finger = finger(n1_size)
     columns, rows = split(n1_size.ng, pair_finger, n1_size.l)
-    n1 = Device(columns, pair_finger, n1_size.l, "g12", alternate("vss", "g12", rows))
-    n2 = Device(columns, pair_finger, n1_size.l, "g12", alternate("d3", "n2d", rows))
-    side = dummy(1, pair_finger, n1_size.l, rows)
-    corner = dummy(1, pair_finger, n1_size.l, PAIR_DUMMY_ROWS)
-    edge = dummy(columns, pair_finger, n1_size.l, PAIR_DUMMY_ROWS)
+    if columns % PAIR_PARTS:
+        raise ValueError(f"{columns} pair columns do not split into {PAIR_PARTS} grids")
+    columns //= PAIR_PARTS
+    n1 = [Device(columns, pair_finger, n1_size.l, "g12", alternate("vss", "g12", rows))] * PAIR_PARTS
+    n2 = [Device(columns, pair_finger, n1_size.l, "g12", alternate("d3", "n2d", rows))] * PAIR_PARTS
+    side = [dummy(1, pair_finger, n1_size.l, rows)]
+    corner = [dummy(1, pair_finger, n1_size.l, PAIR_DUMMY_ROWS)]
+    edge = [dummy(columns, pair_finger, n1_size.l, PAIR_DUMMY_ROWS)] * PAIR_PARTS
 
     # N1 at the centre of the 3x3, dummies all round
-    plan = [[corner, edge, edge, edge, corner],
-            [side, n2, n2, n2, side],
-            [side, n2, n1, n2, side],
-            [side, n2, n2, n2, side],
-            [corner, edge, edge, edge, corner]]
+    plan = [corner + edge + edge + edge + corner,
+            side + n2 + n2 + n2 + side,
+            side + n2 + n1 + n2 + side,
+            side + n2 + n2 + n2 + side,
+            corner + edge + edge + edge + corner]
     core_rows = [(devices, "vss", None) for devices in plan]
 
     # N3 as one stack of segments; N5 and the NMOS switches beside it

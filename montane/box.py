@@ -1,7 +1,7 @@
 # ============================================================================
 # box.py   benches at corners beyond the configuration's three
 # ============================================================================
-"""Usage: python3 -m montane.box
+"""Usage: python3 -m montane.box [--schematic]
 
 Runs the stability bench over the process, supply and temperature box and
 prints its phase margins. The configuration code is shared with
@@ -144,18 +144,20 @@ def parse_sim(bench, text):
     return runs, rows
 
 
-def simulate(config, bench, corner_name, out):
-    """Runs and row states of one bench at one corner."""
+def simulate(config, bench, corner_name, out, schematic=False):
+    """Runs and row states of one bench at one corner, on the schematics if told."""
     command = ["signoff", "sim", config, bench, "--corner", corner_name, "--out", out]
+    if schematic:
+        command.append("--schematic")
     result = subprocess.run(command, capture_output=True, text=True)
     return parse_sim(bench, result.stdout + result.stderr)
 
 
-def run_all(config, jobs, out_root):
+def run_all(config, jobs, out_root, schematic=False):
     """Results of (bench, corner) pairs in order, three runs at a time."""
     def one(job):
         bench, name = job
-        return simulate(config, bench, name, os.path.join(out_root, f"{bench}.{name}"))
+        return simulate(config, bench, name, os.path.join(out_root, f"{bench}.{name}"), schematic)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return list(pool.map(one, jobs))
 
@@ -193,12 +195,17 @@ def box_corners():
     return corners
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--schematic"]):
+        print(__doc__.splitlines()[0], file=sys.stderr)
+        return 2
     folder = "build/box"
     corners = box_corners()
     try:
         config = write_config(folder, corners, ["buffer_phase_margin"], "montane/box.py")
-        results = run_all(config, [("stability", entry["name"]) for entry in corners], folder)
+        results = run_all(config, [("stability", entry["name"]) for entry in corners], folder,
+                          schematic=argv == ["--schematic"])
     except BoxError as error:
         print(f"box: {error}", file=sys.stderr)
         return 2

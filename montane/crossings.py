@@ -1,7 +1,7 @@
 # ============================================================================
 # crossings.py   each block's shortest bench at the corner crossings
 # ============================================================================
-"""Usage: python3 -m montane.crossings
+"""Usage: python3 -m montane.crossings [--schematic]
 
 Runs each block's shortest bench once at the crossings that the
 specification's ranges allow and writes build/crossings/crossings.csv and
@@ -38,12 +38,16 @@ def crossing_corners():
     return corners
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--schematic"]):
+        print(__doc__.splitlines()[0], file=sys.stderr)
+        return 2
     corners = crossing_corners()
     jobs = [(bench, entry["name"]) for entry in corners for _, bench, _ in BENCHES]
     try:
         config = write_config(FOLDER, corners, ROWS, "montane/crossings.py")
-        results = dict(zip(jobs, run_all(config, jobs, FOLDER)))
+        results = dict(zip(jobs, run_all(config, jobs, FOLDER, schematic=argv == ["--schematic"])))
     except BoxError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
