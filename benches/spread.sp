@@ -22,12 +22,18 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   400f
 
 .control
+* Operating points come from a sweep down from the hot end, where Newton
+* finds the running core; a plain op can miss it on the drawn core.
+let t_hot = $temp + 5*ceil((130 - $temp)/5)
+set t_hot = "$&t_hot"
+
 * Sample
 save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-op
-let vsample = v(VOUT)
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vsample = v(VOUT)[last]
 set vsample = "$&vsample"
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
 echo "vout_v = $&vsample"
 echo "core_ua = $&core"
 
@@ -42,10 +48,11 @@ alterparam sg13g2_hv_pmos_dw_mm     = 0
 alterparam sg13g2_hv_pmos_dl_mm     = 0
 reset
 save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-op
-let vnom27 = v(VOUT)
+dc temp $t_hot $temp -5
+let last = length(v(VOUT)) - 1
+let vnom27 = v(VOUT)[last]
 set vnom27 = "$&vnom27"
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids])
+let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
 echo "vout_nominal_v = $&vnom27"
 echo "core_nominal_ua = $&core"
 save v(VOUT)
