@@ -151,8 +151,10 @@ The benches therefore work as follows.
   that a bench reads is the last point of such a sweep.
 * Transients start from 0 V with uic, the supply ramps in 10 us, and the
   first event comes 100 us later.
-* The stability bench checks its AC operating point against the last point
-  of a sweep down from the hot end and refuses one more than 2 mV away.
+* The stability bench sweeps down from the hot end, writes every node
+  voltage at the corner's temperature with ngspice's wrnodev and gives them
+  back as nodesets, so Newton converges at once. It refuses an operating
+  point whose VOUT or VTD lies more than 2 mV from the sweep's last point.
 * Where Newton fails anyway, the operating point comes from a 500 us
   power-up transient (``optran 1 1 1 100n 500u 0``).
 * The row core_running refuses a core below 0.25 uA in the transfer, and the
@@ -225,7 +227,34 @@ CROSS_TEXT
 10. The drawn core
 ==================
 
-LAYOUT_TEXT
+``make layout`` runs layout/ptat_core.py, a gdstk script that takes every
+size from its SIZES table and writes build/gds/ptat_core.gds. N1 sits at the
+centre of a 3x3 common centroid with the eight N2 units around it and a ring
+of dummies. Each unit is drawn as two halves with a VSS tie strip between
+them, so that no N+ lies more than 20 um from a tie. N4's six units form an
+array with dummies at both ends. M1's eight units share one isolated p-well,
+a hole in an NWell ring over nBuLay with the ring on VDD and a p-tap on VTS.
+
+The following figures come from ``signoff run signoff/ptat_core.toml`` and
+``python3 -m montane.layout_rules build/gds/ptat_core.gds`` on this layout.
+
+============================  ==========================================
+Item                          Result
+============================  ==========================================
+Cell area                     61,442 um2
+DRC (KLayout deck)            clean
+LVS (netgen)                  match
+Wiring capacitance            3,025 fF
+LU.b, worst N+ to tie         11.73 um, no portion over 20 um
+Wide-metal spacing            no violation
+Planted fault                 M1's well without nBuLay, caught by LVS
+============================  ==========================================
+
+Magic extracts no well junction, so M1's p-well to its NWell ring is
+estimated with the kit's dpwdnw model on the drawn hole of 13.08 um x
+42.26 um (552.8 um2, 110.7 um of perimeter). Across VDD - VTS of 1.59 to
+3.12 V it gives 321 to 379 fF at -40 C and 333 to 401 fF at 125 C. Every
+bench carries 400 fF from VTS to VDD in its place.
 
 11. Design failures
 ===================
@@ -305,8 +334,10 @@ LAYOUT_TEXT
     0.7 mV along the sweep and the extracted wide residual to 2.09 C at
     ff_hot. gmin is 1e-15 S in both configurations.
 
-11.14 Power-up transient as the AC operating point
+11.14 AC operating point of the drawn core
     Forcing the stability bench's operating point from a 500 us power-up
-    transient failed with a time step too small at tt on the resized core.
-    The bench now tries Newton first and accepts an operating point only
-    where it agrees with the sweep from the hot end.
+    transient failed with a time step too small at tt on the resized core,
+    and Newton with gmin and source stepping ran past the sign-off's
+    30-minute limit in the high-gain range at tt. Nodesets of ten loop nodes
+    did not help. Nodesets of every node from the sweep's last point gave
+    the operating point in seconds (section 5).

@@ -6,9 +6,10 @@
 The AC analysis needs an operating point at the corner's own temperature,
 where Newton can miss the running core. For each range a DC sweep comes
 down from the hot end (benches/stability_sweep.sp), where Newton follows the
-running core. benches/stability.sp then finds its operating point by the
-methods of METHODS in turn. An operating point counts only where VOUT and VTD agree with the
-sweep's last point and the core runs.
+running core, and writes every node voltage at the corner's temperature.
+benches/stability.sp takes them as nodesets, so Newton starts beside the
+running core. An operating point counts only where VOUT and VTD agree with
+the sweep's last point and the core runs.
 """
 
 import os
@@ -22,12 +23,9 @@ SWEEP = "benches/stability_sweep.sp"
 AC    = "benches/stability.sp"
 
 RANGES  = (("wide", 0), ("high", 1))
-# Newton with gmin and source stepping; the same with the kit's default gmin,
-# which the extracted core's 800 fingers need less precisely here than in a
-# DC sweep; a 500 us power-up transient.
-METHODS = ("optran 1 1 1 100n 500u 0",
-           "option gmin=1e-12\noptran 1 1 1 100n 500u 0",
-           "optran 0 0 0 100n 500u 0")
+# Newton from the nodesets, then gmin and source stepping, then a 500 us
+# power-up transient.
+METHOD  = "optran 1 1 1 100n 500u 0"
 AGREE_V = 2e-3     # about 1 C of VOUT in the wide range
 
 
@@ -35,12 +33,36 @@ class StabilityError(Exception):
     """A run that cannot give the figure."""
 
 
-def point(rsel, method=None):
-    """stability_point.inc: the range and the operating-point method."""
+def point(rsel, nodesets=None):
+    """stability_point.inc: the range and, for the AC deck, nodesets and method."""
     lines = ["* stability_point.inc   written by montane.stability, do not edit", f".param rsel = {rsel}"]
-    if method is not None:
-        lines += [".control", method, ".endc"]
+    if nodesets is not None:
+        lines += nodesets + [".control", METHOD, ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def nodesets(path):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise StabilityError(f"{path}: cannot read ({error.strerror})") from None
+    lines = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.replace("=", " = ").split()
+        if len(words) != 4 or words[0].lower() != ".ic" or words[2] != "=" or not words[1].lower().startswith("v("):
+            raise StabilityError(f"{path}:{number}: not an .ic line: {line!r}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise StabilityError(f"{path}:{number}: not a number: {words[3]!r}") from None
+        lines.append(f".nodeset {words[1]}={value:.9g}")
+    if not lines:
+        raise StabilityError(f"{path}: no node voltage")
+    return lines
 
 
 def deck(header, netlist, body_path):
@@ -91,26 +113,21 @@ def one_range(folder, header, netlist, name, rsel):
         raise StabilityError(f"sweep_{name}: {errors[0]}, see {folder}/sweep_{name}.log")
     sweep = measure.read_params(os.path.join(folder, "sweep.params"))
 
-    tried = []
-    for number, method in enumerate(METHODS, start=1):
-        run_name = f"ac_{name}_{number}"
-        for stale in ("ac.params", "stability.txt"):
-            if os.path.exists(os.path.join(folder, stale)):
-                os.remove(os.path.join(folder, stale))
-        with open(inc, "w", encoding="ascii") as handle:
-            handle.write(point(rsel, method))
-        errors = run(folder, run_name, deck(header, netlist, AC))
-        if errors:
-            tried.append(f"{run_name}: {errors[0]}")
-            continue
-        op = measure.read_params(os.path.join(folder, "ac.params"))
-        off = disagreement(sweep, op)
-        if off > AGREE_V or op.get("core_ua", 0.0) < measure.CORE_RUNNING_UA:
-            tried.append(f"{run_name}: operating point {1e3 * off:.2f} mV from the sweep, core {op.get('core_ua', 0.0):g} uA")
-            continue
+    for stale in ("ac.params", "stability.txt"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    with open(inc, "w", encoding="ascii") as handle:
+        handle.write(point(rsel, nodesets(os.path.join(folder, "sweep_nodes.ic"))))
+    errors = run(folder, f"ac_{name}", deck(header, netlist, AC))
+    if errors:
+        raise StabilityError(f"ac_{name}: {errors[0]}, see {folder}/ac_{name}.log")
+    op = measure.read_params(os.path.join(folder, "ac.params"))
+    off = disagreement(sweep, op)
+    if off <= AGREE_V and op.get("core_ua", 0.0) >= measure.CORE_RUNNING_UA:
         shutil.move(os.path.join(folder, "stability.txt"), os.path.join(folder, f"stability_{name}.txt"))
-        return op["core_ua"], number
-    raise StabilityError(f"{name} range: no operating point ({'; '.join(tried)}), see {folder}")
+        return op["core_ua"]
+    raise StabilityError(f"ac_{name}: operating point {1e3 * off:.2f} mV from the sweep, "
+                         f"core {op.get('core_ua', 0.0):g} uA, see {folder}")
 
 
 def main():
@@ -124,8 +141,8 @@ def main():
     lines = []
     try:
         for name, rsel in RANGES:
-            core, method = one_range(folder, header, netlist, name, rsel)
-            lines += [f"core_{name}_ua = {core:.6g}", f"op_method_{name} = {method}"]
+            core = one_range(folder, header, netlist, name, rsel)
+            lines.append(f"core_{name}_ua = {core:.6g}")
     except (StabilityError, measure.MeasureError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 2

@@ -8,9 +8,29 @@ from montane.stability import StabilityError
 
 
 def test_point_text():
-    assert stability.point(1).splitlines()[1] == ".param rsel = 1"
-    text = stability.point(0, "optran 0 0 0 100n 500u 0")
-    assert text.splitlines()[2:] == [".control", "optran 0 0 0 100n 500u 0", ".endc"]
+    assert stability.point(1).splitlines()[1:] == [".param rsel = 1"]
+    text = stability.point(0, [".nodeset v(a)=1"])
+    assert text.splitlines()[2:] == [".nodeset v(a)=1", ".control", stability.METHOD, ".endc"]
+
+
+def test_nodesets_from_wrnodev(tmp_path):
+    path = tmp_path / "nodes.ic"
+    path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 27\n"
+                    ".ic v(vdd) = 3.29999\n.ic v(xdut.xcore.net_16_240_94) = 0.0270198\n")
+    assert stability.nodesets(path) == [".nodeset v(vdd)=3.29999", ".nodeset v(xdut.xcore.net_16_240_94)=0.0270198"]
+
+
+@pytest.mark.parametrize("text", [".ic v(a) = abc\n", ".ic a = 1\n", "v(a) 1\n", "* nothing\n"])
+def test_nodesets_garbled_fails(tmp_path, text):
+    path = tmp_path / "nodes.ic"
+    path.write_text(text)
+    with pytest.raises(StabilityError):
+        stability.nodesets(path)
+
+
+def test_nodesets_missing_fails(tmp_path):
+    with pytest.raises(StabilityError, match="cannot read"):
+        stability.nodesets(tmp_path / "none.ic")
 
 
 def test_disagreement_known_answer():

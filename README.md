@@ -13,42 +13,59 @@ Montane-therm is an on-die temperature sensor IP for a CMOS image sensor, built 
    +----+------+------+--------+-----------+--------------+
         |      |      |        |           |
    +----+------+------+---+  +-+-------+   |   +----------------+
-   |  ptat_core           |  | startup |   +-->| buffer         |
+   |  ptat_core (drawn)   |  | startup |   +-->| buffer         |
    |  N1/N2 1:8, N3, N5   |<-+ g12,vtd |       | 2-stage Miller |---+--> VOUT
-   |  N4 7 units, M1      |  +---------+  VTS  | PMOS input     |   |
+   |  N4 6 units, M1 8    |  +---------+  VTS  | PMOS input     |   |
    |                  vts +--------------------+ inp   inn <----+---+
    +----------+-----------+                    +----------------+
               | sel_wide, sel_high
         +-----+------+
-        | range_ctl  |<---- RANGE
+        | range_ctl  |<---- RANGE (pull-down, Schmitt input)
         +------------+
 ```
 
+The slope ratio of the two ranges is set by the enabled N4 units, six in the wide range and three in the high-gain range, so G = 2.
+
 ## 2. Results
 
-The figures below come from `signoff run signoff/montane_therm.toml` on the schematic netlists, at the corner that heads each column (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). Where a row is taken at several temperatures, the worst is shown.
+The figures below come from the run `signoff run signoff/montane_therm.toml`, in which the core is simulated from its extraction and the other blocks from their schematics. Each column is a corner of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). Where a row is taken at several temperatures, the worst is shown.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| trim_wide, residual after trim (C) | at most 2.0 | 1.41 | 1.25 | 1.63 | met on the schematic |
-| trim_high_gain, residual after trim (C) | at most 1.0, stretch | 0.52 | 0.51 | 0.53 | met |
-| slope_ratio, error against 7/3 (%) | -5 to 5 | -2.68 | -3.42 | -1.57 | met |
-| gain_typical, wide slope (mV/K) | 1.65 to 2.05 | 1.734 | | | met |
-| window_low, lowest output (V) | at least 0.30 | 0.445 | 0.442 | 0.449 | met |
-| window_high, highest output (V) | at most 1.70 | 1.662 | 1.658 | 1.670 | met |
-| range_settling, 0 and 70 C (us) | at most 20 | 10.9 | 11.1 | 12.4 | met |
-| buffer_phase_margin (deg) | at least 60 | 81.8 | 76.4 | 85.9 | met |
-| power_up_fast, -40 and 125 C (us) | at most 50 | 11.7 | 13.2 | 10.7 | met |
-| power_up_slow, -40 and 125 C (us) | at most 50 | 0 | 0 | 0 | met |
-| supply_shift (C) | at most 1.0 | 0.19 | 0.16 | 0.24 | met |
-| supply_current (uA) | at most 20 | 15.5 | | | met |
+| trim_wide, residual after trim (C) | at most 2.0 | 1.42 | 1.34 | 1.54 | met, core extracted |
+| trim_high_gain, residual after trim (C) | at most 1.0, stretch | 0.33 | 0.32 | 0.33 | met, core extracted |
+| slope_ratio, error against 6/3 (%) | -5 to 5 | -1.69 | -1.95 | -1.22 | met, core extracted |
+| gain_typical, wide slope (mV/K) | 1.65 to 2.05 | 1.818 | | | met, core extracted |
+| window_low, lowest output (V) | at least 0.30 | 0.524 | 0.526 | 0.523 | met, core extracted |
+| window_high, highest output (V) | at most 1.70 | 1.507 | 1.511 | 1.505 | met, core extracted |
+| range_settling, 0 and 70 C (us) | at most 20 | 15.8 | 16.5 | 15.1 | met, core extracted |
+| buffer_phase_margin (deg) | at least 60 | 89.0 | 67.2 | 67.4 | met, core extracted |
+| power_up_fast, -40 and 125 C (us) | at most 50 | 11.4 | 13.8 | 10.0 | met, core extracted |
+| power_up_slow, -40 and 125 C (us) | at most 50 | 0.02 | 0 | 0.08 | met, core extracted |
+| supply_shift (C) | at most 1.0, stretch 0.3 | 0.13 | 0.10 | 0.16 | met, core extracted |
+| supply_current (uA) | at most 20 | 12.0 | | | met, core extracted |
 | model_agreement (C) | at most 0.3 | | | | not built, pending |
 
-The spread row is taken at tt from 30 fixed-seed mismatch samples. The mean untrimmed error is -0.3 C and 3 sigma is 7.0 C, so mean and 3 sigma span -7.3 to 6.6 C against a limit of 8 C.
+The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. The run `make spread-100` gives the spread on 100 samples. SPREAD100_LINE
 
-trim_wide is specified with the core extracted. The core is not drawn yet, so this figure is the schematic's, and the check on the extracted core stays open in signoff/pending. A power-up figure of 0 us means that the output was already inside its 1 C band when the ramp ended.
+The row trim_wide_extracted of `signoff run signoff/ptat_core.toml`, which simulates the extracted core with the other blocks on their schematics, is 1.42 C at tt, 1.34 C at ss_cold and 1.54 C at ff_hot against 2 C, and that configuration ends SIGNOFF PASS with DRC clean and LVS matched.
 
-The transfer at typical is plotted in doc/transfer_tt.png (from `make sim`).
+A power-up figure of 0 us means that the output was already inside its 1 C band when the supply ramp ended. The slow ramp also prints the supply at which the output enters that band. It is 1.46 to 1.65 V in the wide range and 2.01 to 2.10 V in the high-gain range at -40 C. At 125 C it is 2.02 V (ss_cold) to the full supply in the wide range and 2.60 to 2.67 V in the high-gain range.
+
+The project's own rows, from the same run, are given in the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| saturation_margin, least VDS - VDSAT (V) | at least 0.05 | 0.070 | 0.073 | 0.067 |
+| core_running, least core current (uA) | at least 0.25 | 0.78 | 0.73 | 0.83 |
+| kickback_settling, -40 and 70 C (us) | at most 20 | 4.2 | 4.7 | 3.7 |
+| range_open_current (uA) | at most 20 | 9.2 | 7.1 | 11.1 |
+| range_open_error (C) | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 |
+| range_mid_defined (C) | at most 0.2 | 0.00 | 0.00 | 0.00 |
+
+M1's isolated p-well junction to its VDD ring is not extracted by Magic. Every bench carries it as a 400 fF capacitor from VTS to VDD, the largest value of the kit's junction model on the drawn well, and this stand-in stays listed in signoff/pending.
+
+The transfer at typical is plotted in doc/transfer_tt.png (from `make sim`) and the drawn core in doc/ptat_core_layout.png.
 
 ## 3. Pins
 
@@ -58,7 +75,7 @@ The top level ip/montane_therm.spice has the following pins.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground and substrate |
-| RANGE | input | low selects the wide range, high the high-gain range, CMOS levels of VDD |
+| RANGE | input | low or open selects the wide range, high the high-gain range, CMOS levels of VDD with hysteresis |
 | VOUT | output | PTAT voltage into the ADC's 2 pF sampling capacitor |
 
 ## 4. Use
@@ -67,8 +84,17 @@ The main job simulates the transfer at typical in both ranges, prints its figure
 
     make sim
 
-The test command runs the unit tests and then the whole sign-off of every configuration in signoff/:
+The test command runs the unit tests, checks every MOS finger against the kit's model range, draws the core and measures its latch-up tie distance and wide-metal spacing, and then runs the whole sign-off of every configuration in signoff/:
 
     make test
+
+The long records run outside CI, and their results are in the design notes (doc/notes.rst):
+
+    make width-skew         transfer with every finger 20 nm narrower and wider
+    make spread-100         untrimmed spread on 100 mismatch samples
+    make spread-breakdown   spread of each device group alone
+    make stability-box      phase margin over process, supply and temperature
+    make crossings          each block's shortest bench at the corner crossings
+    make ratio-budget       terms of the slope-ratio error
 
 The project needs `signoff`, the sign-off command installed on the machine. The last line of its run decides: only SIGNOFF PASS is signed off. Rows still open are listed in signoff/pending, which the test command prints. Python needs numpy, scipy, pytest, gdstk and matplotlib, which `.ci/run` installs.
