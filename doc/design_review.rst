@@ -234,7 +234,7 @@ covers it.
      - serious
      - N1/N2 units went from 480 to 1440 um2, N3 and N4 to 0.5 um fingers
        and each enabled M1 set to 81 um2, and the core current rose to
-       about 1 uA. SPREAD100_SHORT
+       about 1 uA. On 100 samples of the schematics the band is -5.38 to +5.37 C (design notes, section 7).
      - ``make spread-100`` and ``make spread-breakdown`` (design notes,
        section 7), and the spread row on 30 seeds
    * - C3
@@ -242,9 +242,13 @@ covers it.
        triode nulling device with its gate on VDD fell to 41.5 kohm.
      - serious
      - The nulling resistor is an rhigh poly resistor of 1 um x 70 um,
-       which does not follow the supply.
+       which does not follow the supply. Over the process, supply and
+       temperature box the least margin is 66.5 deg. With ff transistors
+       against wcs resistors and capacitors at 3.3 V and -40 C it is
+       55.1 deg, which stays open in signoff/pending.
      - ``make stability-box`` over every process corner at 3.0 and 3.6 V
-       and -40 and 125 C (design notes, section 8)
+       and -40 and 125 C (design notes, section 8) and ``make crossings``
+       (design notes, section 9)
    * - C4
      - With RANGE at 1.5 V the output was 0.188 V and IDD 97.6 uA.
      - serious

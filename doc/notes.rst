@@ -193,7 +193,11 @@ The slope moves by 0.3 %, the ratio by 0.18 points and the wide residual by
 ===========
 
 ``make spread-100`` runs the spread bench at tt on 100 mismatch samples.
-SPREAD100_TEXT
+Its form with --schematic,
+``signoff sim signoff/montane_therm.toml spread --corner tt --samples 100 --schematic -j 3``, run on this sizing before the
+spread bench took its operating points from a sweep down from the hot end,
+gave sigma 1.79 C and mean and 3 sigma of -5.38 to +5.37 C, inside the design target of 6.5 C. A run of ``make spread-100``
+on the drawn core was stopped at 75 of 100 samples and gave no figure.
 
 ``make spread-breakdown`` runs the spread bench with the kit's mismatch
 switched off on every device outside one group. The following table gives
@@ -217,12 +221,87 @@ operating points without a solution, so the mirror keeps its share.
 8. Phase margin over the box
 ============================
 
-BOX_TEXT
+``make stability-box`` runs the stability bench on the schematics at every
+process corner, at 3.0 and 3.6 V and at -40 and 125 C, with three supplies at
+tt and 27 C. The following table gives the phase margin of the follower into
+2 pF in both ranges.
+
+=======  =======  =====  ====  ==========  ===============
+Process  VDD (V)  T (C)  R, C  Wide (deg)  High gain (deg)
+=======  =======  =====  ====  ==========  ===============
+tt       3.0      27     typ   90.1        89.1
+tt       3.3      27     typ   89.9        88.9
+tt       3.6      27     typ   89.7        88.9
+tt       3.0      -40    typ   79.7        87.1 (rerun)
+tt       3.0      125    typ   85.9        76
+tt       3.6      -40    typ   79.2        87
+tt       3.6      125    typ   86.1        76
+ss       3.0      -40    wcs   67.2        78.7
+ss       3.0      125    wcs   93.6        82.9
+ss       3.6      -40    wcs   66.5        78.4 (rerun)
+ss       3.6      125    wcs   93.5        83
+ff       3.0      -40    bcs   87.2        85.8 (rerun)
+ff       3.0      125    bcs   75.4        67.7
+ff       3.6      -40    bcs   87.1        85.6
+ff       3.6      125    bcs   75.5        67.6
+sf       3.0      -40    typ   81          87.7
+sf       3.0      125    typ   85.1        75.1
+sf       3.6      -40    typ   80.5        87.6
+sf       3.6      125    typ   85.2        75.1
+fs       3.0      -40    typ   78.3        86.1
+fs       3.0      125    typ   86.8        77
+fs       3.6      -40    typ   77.8        86
+fs       3.6      125    typ   86.9        77
+=======  =======  =====  ====  ==========  ===============
+
+Three corners of that run failed to find an operating point with an earlier
+form of the bench, which forced the point from a power-up transient. They
+were rerun with the present bench by ``signoff sim build/box/montane_therm.toml
+stability --corner tt_3v0_m40,ss_3v6_m40_wcs,ff_3v0_m40_bcs --schematic`` and
+are marked. The least margin is 66.5 deg at ss, 3.6 V and -40 C.
 
 9. Corner crossings
 ===================
 
-CROSS_TEXT
+``make crossings`` runs each block's shortest bench once on the schematics at
+the crossings that the specification's ranges allow. These are ss and ff at
+3.0 and 3.6 V and -40 and 125 C with their own passives, and ss with bcs and
+ff with wcs resistors and capacitors at 3.3 V. The benches are transfer (core
+and mirror), stability (buffer), range_open (range_ctl), power_up_fast
+(start-up) and headroom (mirror). The transfer sweeps its own temperatures,
+so its figures depend on process and supply only. The following table gives
+the run.
+
+=====  ===  ===  ====  ========  =====  ========  ========  ============  ========  ========  ======
+Proc.  VDD  T    R, C  Residual  Ratio  VOUT min  VOUT max  PM            IDD open  Power-up  Margin
+       (V)  (C)        (C)       (%)    (V)       (V)       (deg)         (uA)      (us)      (V)
+=====  ===  ===  ====  ========  =====  ========  ========  ============  ========  ========  ======
+ss     3.0  -40  wcs   1.34      -1.95  0.526     1.51      67.2          7.07      9.22      0.0731
+ss     3.0  125  wcs   1.34      -1.95  0.526     1.51      82.9          9.91      12.8      0.0731
+ss     3.6  -40  wcs   1.35      -1.91  0.526     1.51      66.5 (rerun)  7.19      8.33      0.0731
+ss     3.6  125  wcs   1.35      -1.91  0.526     1.51      83            9.99      10.2      0.0731
+ff     3.0  -40  bcs   1.52      -1.27  0.523     1.5       85.8 (rerun)  7.98      8.66      0.0667
+ff     3.0  125  bcs   1.52      -1.27  0.523     1.5       67.7          11        10.6      0.0667
+ff     3.6  -40  bcs   1.54      -1.22  0.523     1.5       85.6          8.12      6.99      0.0668
+ff     3.6  125  bcs   1.54      -1.22  0.523     1.5       67.6          11.1      9.12      0.0668
+ss     3.3  -40  bcs   1.35      -1.94  0.526     1.51      82.8          7.12      7.91      0.0731
+ss     3.3  27   bcs   1.35      -1.94  0.526     1.51      75.9          8.73      8.53      0.0731
+ss     3.3  125  bcs   1.35      -1.94  0.526     1.51      65.2          9.94      11        0.0731
+ff     3.3  -40  wcs   1.53      -1.26  0.523     1.5       55.1 (rerun)  8.04      7.77      0.0667
+ff     3.3  27   wcs   1.53      -1.26  0.523     1.5       72.2          9.76      7.98      0.0667
+ff     3.3  125  wcs   1.53      -1.26  0.523     1.5       86.8          11.1      9.86      0.0667
+=====  ===  ===  ====  ========  =====  ========  ========  ============  ========  ========  ======
+
+Three stability runs of that record failed to find an operating point with an
+earlier form of the bench. They were rerun with the present bench by
+``signoff sim build/crossings/montane_therm.toml stability --corner
+ss_3v6_m40_wcs,ff_3v0_m40_bcs,ff_3v3_m40_wcs --schematic`` and are marked.
+
+Every block works at every crossing, and every row is met except one. With
+ff transistors and wcs resistors and capacitors at 3.3 V and -40 C the
+follower's phase margin is 55.1 deg in the wide range, under the
+specification's 60 deg. The case stays open in signoff/pending until the
+buffer's compensation is resized.
 
 10. The drawn core
 ==================

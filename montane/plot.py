@@ -24,7 +24,7 @@ def plot_transfer(run_dir, png):
     axis.axhline(1.70, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("VOUT (V)")
-    axis.set_title("montane-therm transfer, schematic, tt")
+    axis.set_title("montane-therm transfer, core extracted, tt")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="upper left")
     figure.tight_layout()

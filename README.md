@@ -46,7 +46,7 @@ The figures below come from the run `signoff run signoff/montane_therm.toml`, in
 | supply_current (uA) | at most 20 | 12.0 | | | met, core extracted |
 | model_agreement (C) | at most 0.3 | | | | not built, pending |
 
-The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. The run `make spread-100` gives the spread on 100 samples. SPREAD100_LINE
+The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. On 100 samples of the schematics (`signoff sim signoff/montane_therm.toml spread --corner tt --samples 100 --schematic -j 3`, design notes section 7) sigma is 1.79 C and mean and 3 sigma span -5.38 to +5.37 C. The same run on the drawn core, `make spread-100`, has not been completed.
 
 The row trim_wide_extracted of `signoff run signoff/ptat_core.toml`, which simulates the extracted core with the other blocks on their schematics, is 1.42 C at tt, 1.34 C at ss_cold and 1.54 C at ff_hot against 2 C, and that configuration ends SIGNOFF PASS with DRC clean and LVS matched.
 
@@ -62,6 +62,8 @@ The project's own rows, from the same run, are given in the following table.
 | range_open_current (uA) | at most 20 | 9.2 | 7.1 | 11.1 |
 | range_open_error (C) | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 |
 | range_mid_defined (C) | at most 0.2 | 0.00 | 0.00 | 0.00 |
+
+The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there, and every row is met except the buffer's phase margin with ff transistors against wcs resistors and capacitors at 3.3 V and -40 C, which is 55.1 deg and stays open in signoff/pending.
 
 M1's isolated p-well junction to its VDD ring is not extracted by Magic. Every bench carries it as a 400 fF capacitor from VTS to VDD, the largest value of the kit's junction model on the drawn well, and this stand-in stays listed in signoff/pending.
 
