@@ -19,6 +19,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from montane import ratio_budget
+
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
@@ -41,8 +43,6 @@ MODEL_W_MIN = 0.30e-6
 SIM_OK_RC   = (0, 1)
 
 MOS_MODEL   = re.compile(r"sg13_(hv|lv)_(nmos|pmos)$", re.IGNORECASE)
-SPICE_SCALE = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3,
-               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class SkewError(Exception):
@@ -54,16 +54,10 @@ class SkewError(Exception):
 # ----------------------------------------------------------------------------
 def spice_number(token):
     """Value of a SPICE number such as 4.8u, 1.5, 3meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", token.strip().lower())
-    if not match:
-        raise SkewError(f"not a SPICE number: {token!r}")
-    mantissa, suffix = match.groups()
-    if not suffix:
-        return float(mantissa)
-    for unit in SPICE_SCALE:
-        if suffix.startswith(unit):
-            return float(mantissa) * SPICE_SCALE[unit]
-    raise SkewError(f"unknown scale suffix in {token!r}")
+    try:
+        return ratio_budget.spice_number(token)
+    except ratio_budget.BudgetError as error:
+        raise SkewError(str(error)) from None
 
 
 def split_comment(line):
