@@ -242,13 +242,13 @@ covers it.
        triode nulling device with its gate on VDD fell to 41.5 kohm.
      - serious
      - The nulling resistor is an rhigh poly resistor of 1 um x 70 um,
-       which does not follow the supply. Over the process, supply and
-       temperature box the least margin is 66.5 deg. With ff transistors
-       against wcs resistors and capacitors at 3.3 V and -40 C it is
-       55.1 deg, which stays open in signoff/pending.
-     - ``make stability-box`` over every process corner at 3.0 and 3.6 V
-       and -40 and 125 C (design notes, section 8) and ``make crossings``
-       (design notes, section 9)
+       which does not follow the supply. M6 keeps its W/L on an 8 um x 1 um
+       gate, so that the pole of that resistor and M6's gate stays clear of
+       the unity-gain frequency where the resistor is highest (design notes,
+       11.15). The least margin over the box is 70.0 deg.
+     - ``make stability-box`` over every process corner with typical, wcs
+       and bcs passives at 3.0 and 3.6 V and -40 and 125 C (design notes,
+       section 8) and ``make crossings`` (design notes, section 9)
    * - C4
      - With RANGE at 1.5 V the output was 0.188 V and IDD 97.6 uA.
      - serious
@@ -262,8 +262,8 @@ covers it.
        high-gain range (VDS 0.185 V against VDSAT 0.201 V).
      - serious
      - G = 2 lowers VTD in the high-gain range, and the cascode bias device
-       of 0.5 um x 20 um lowers VBC. The VTD cascode keeps 0.110 V at that
-       corner.
+       of two 0.5 um x 10 um segments lowers VBC. The VTD cascode keeps
+       0.110 V at that corner.
      - the bench headroom and the project's row saturation_margin, held at
        50 mV over both ranges at every corner
    * - C6

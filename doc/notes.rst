@@ -33,25 +33,26 @@ outside the 0.30 to 1.70 V output window.
 fits under build/gmid. ID, gm and gds are the PSP device vectors. The slope
 factor n is taken from the steepest d ln ID / dVGS. The specific current is the
 current at which gm/ID falls to half its weak-inversion value, divided by 2. VT
-is the tangent intercept of sqrt(ID). n_s comes from a W = 2 um, L = 20 um NMOS
+is the tangent intercept of sqrt(ID). n_s comes from a W = 2 um, L = 10 um NMOS
 with g_ds0 from a cubic fit of ID up to VDS = 50 mV, beta = d g_ds0 / dVGS and
 n_s = g_ds0^2 / (2 beta I_sat). The chord form takes beta = g_ds0 / Vov.
 
-The following table gives the weak-inversion fits at L = 20 um.
+The following table gives the weak-inversion fits at L = 10 um, the longest
+finger inside the model's range.
 
 =======  ======  =======  ==============  ========  =======  ==============  ========
 Corner   T (C)   NMOS n   NMOS Ispec/sq   NMOS VT   PMOS n   PMOS Ispec/sq   PMOS VT
                           (nA)            (V)                (nA)            (V)
 =======  ======  =======  ==============  ========  =======  ==============  ========
-tt       -40     1.344    137             0.742     1.499    76              0.723
-tt       27      1.377    222             0.637     1.539    103             0.648
-tt       125     1.448    345             0.500     1.622    144             0.516
-ss       -40     1.353    131             0.779     1.514    74              0.773
-ss       27      1.385    213             0.675     1.554    100             0.697
-ss       125     1.456    330             0.538     1.636    140             0.563
-ff       -40     1.335    143             0.704     1.485    78              0.673
-ff       27      1.369    232             0.597     1.525    106             0.599
-ff       125     1.441    362             0.461     1.607    148             0.469
+tt       -40     1.342    139             0.740     1.500    77              0.722
+tt       27      1.375    225             0.637     1.540    104             0.647
+tt       125     1.446    348             0.502     1.622    146             0.515
+ss       -40     1.351    133             0.778     1.514    75              0.772
+ss       27      1.384    216             0.676     1.554    101             0.696
+ss       125     1.454    333             0.540     1.637    141             0.562
+ff       -40     1.334    145             0.702     1.486    79              0.671
+ff       27      1.367    235             0.597     1.525    107             0.598
+ff       125     1.439    366             0.462     1.607    150             0.468
 =======  ======  =======  ==============  ========  =======  ==============  ========
 
 The following table gives n_s and mu Cox of the NMOS at the wide-range
@@ -61,15 +62,15 @@ The following table gives n_s and mu Cox of the NMOS at the wide-range
 Corner   T (C)   VT (V)  n_s 0.55  n_s 1.3   chord 0.55  chord 1.3   mu Cox 0.55    mu Cox 1.3
                                                                      (uA/V2)        (uA/V2)
 =======  ======  ======  ========  ========  ==========  ==========  =============  =============
-tt       -40     0.790   1.245     1.572     1.230       1.339       224.2          187.2
-tt       27      0.675   1.254     1.517     1.249       1.321       150.7          128.0
-tt       125     0.531   1.271     1.482     1.268       1.328       92.7           81.2
-ss       -40     0.828   1.254     1.619     1.242       1.344       208.8          168.6
-ss       27      0.715   1.264     1.553     1.260       1.329       141.4          117.2
-ss       125     0.570   1.281     1.511     1.279       1.337       87.5           75.3
-ff       -40     0.752   1.235     1.513     1.215       1.335       242.2          212.1
-ff       27      0.635   1.243     1.471     1.235       1.316       161.6          142.2
-ff       125     0.492   1.259     1.446     1.254       1.321       98.9           88.9
+tt       -40     0.787   1.240     1.571     1.227       1.332       224.8          186.3
+tt       27      0.675   1.249     1.516     1.244       1.317       151.3          127.7
+tt       125     0.533   1.265     1.481     1.262       1.325       93.2           81.3
+ss       -40     0.826   1.248     1.618     1.239       1.338       209.6          168.1
+ss       27      0.715   1.258     1.552     1.255       1.324       142.0          117.1
+ss       125     0.572   1.275     1.509     1.274       1.333       87.9           75.5
+ff       -40     0.748   1.230     1.513     1.213       1.329       242.6          210.7
+ff       27      0.635   1.238     1.471     1.231       1.311       162.0          141.7
+ff       125     0.494   1.254     1.445     1.249       1.317       99.3           88.9
 =======  ======  ======  ========  ========  ==========  ==========  =============  =============
 
 n_s is 1.25 at the wide-range overdrive, as the architecture assumes, but it
@@ -222,43 +223,42 @@ operating points without a solution, so the mirror keeps its share.
 ============================
 
 ``make stability-box`` runs the stability bench on the schematics at every
-process corner, at 3.0 and 3.6 V and at -40 and 125 C, with three supplies at
-tt and 27 C. The following table gives the phase margin of the follower into
-2 pF in both ranges.
+process corner with typical, wcs and bcs resistors and capacitors, at 3.0 and
+3.6 V and at -40 and 125 C, with three supplies at tt and 27 C. The following
+table gives the phase margin of the follower into 2 pF in degrees, W for the
+wide and HG for the high-gain range.
 
-=======  =======  =====  ====  ==========  ===============
-Process  VDD (V)  T (C)  R, C  Wide (deg)  High gain (deg)
-=======  =======  =====  ====  ==========  ===============
-tt       3.0      27     typ   90.1        89.1
-tt       3.3      27     typ   89.9        88.9
-tt       3.6      27     typ   89.7        88.9
-tt       3.0      -40    typ   79.7        87.1 (rerun)
-tt       3.0      125    typ   85.9        76
-tt       3.6      -40    typ   79.2        87
-tt       3.6      125    typ   86.1        76
-ss       3.0      -40    wcs   67.2        78.7
-ss       3.0      125    wcs   93.6        82.9
-ss       3.6      -40    wcs   66.5        78.4 (rerun)
-ss       3.6      125    wcs   93.5        83
-ff       3.0      -40    bcs   87.2        85.8 (rerun)
-ff       3.0      125    bcs   75.4        67.7
-ff       3.6      -40    bcs   87.1        85.6
-ff       3.6      125    bcs   75.5        67.6
-sf       3.0      -40    typ   81          87.7
-sf       3.0      125    typ   85.1        75.1
-sf       3.6      -40    typ   80.5        87.6
-sf       3.6      125    typ   85.2        75.1
-fs       3.0      -40    typ   78.3        86.1
-fs       3.0      125    typ   86.8        77
-fs       3.6      -40    typ   77.8        86
-fs       3.6      125    typ   86.9        77
-=======  =======  =====  ====  ==========  ===============
+=======  =======  =====  =====  ======  =====  ======  =====  ======
+Process  VDD (V)  T (C)  typ W  typ HG  wcs W  wcs HG  bcs W  bcs HG
+=======  =======  =====  =====  ======  =====  ======  =====  ======
+tt       3.0      27     101    96.7    -      -       -      -
+tt       3.3      27     101    96.6    -      -       -      -
+tt       3.6      27     101    96.6    -      -       -      -
+tt       3.0      -40    98.5   101     91.7   96.6    97.2   93.5
+tt       3.0      125    92.1   81.1    102    90.1    79.4   71.4
+tt       3.6      -40    98.3   101     91.3   96.3    97.2   93.2
+tt       3.6      125    92.3   81.2    102    90.3    79.5   71.3
+ss       3.0      -40    99.7   101     93.9   98.8    96     91.3
+ss       3.0      125    90.1   79.5    100    88.1    77.8   70.2
+ss       3.6      -40    99.5   101     93.6   98.5    96.1   91
+ss       3.6      125    90.4   79.5    101    88.2    77.9   70
+ff       3.0      -40    97.2   100     89.1   94.1    98     95.5
+ff       3.0      125    94     83.2    102    92.5    81.1   72.9
+ff       3.6      -40    96.9   100     88.6   93.8    98     95.2
+ff       3.6      125    94.2   83.2    102    92.7    81.3   72.8
+sf       3.0      -40    98.6   101     92.1   97.1    96.5   92.4
+sf       3.0      125    91.2   80.2    101    89.1    78.5   70.6
+sf       3.6      -40    98.4   101     91.7   96.8    96.5   92.1
+sf       3.6      125    91.4   80.3    101    89.3    78.7   70.5
+fs       3.0      -40    98.5   101     91.2   96      97.8   94.6
+fs       3.0      125    93     82.2    102    91.3    80.3   72.3
+fs       3.6      -40    98.3   101     90.8   95.7    97.9   94.3
+fs       3.6      125    93.3   82.3    102    91.4    80.4   72.2
+=======  =======  =====  =====  ======  =====  ======  =====  ======
 
-Three corners of that run failed to find an operating point with an earlier
-form of the bench, which forced the point from a power-up transient. They
-were rerun with the present bench by ``signoff sim build/box/montane_therm.toml
-stability --corner tt_3v0_m40,ss_3v6_m40_wcs,ff_3v0_m40_bcs --schematic`` and
-are marked. The least margin is 66.5 deg at ss, 3.6 V and -40 C.
+The least margin is 70.0 deg, at ss with bcs passives, 3.6 V and 125 C in
+the high-gain range. There the nulling resistor is at its lowest and the
+Miller zero does least.
 
 9. Corner crossings
 ===================
@@ -276,32 +276,25 @@ the run.
 Proc.  VDD  T    R, C  Residual  Ratio  VOUT min  VOUT max  PM            IDD open  Power-up  Margin
        (V)  (C)        (C)       (%)    (V)       (V)       (deg)         (uA)      (us)      (V)
 =====  ===  ===  ====  ========  =====  ========  ========  ============  ========  ========  ======
-ss     3.0  -40  wcs   1.34      -1.95  0.526     1.51      67.2          7.07      9.22      0.0731
-ss     3.0  125  wcs   1.34      -1.95  0.526     1.51      82.9          9.91      12.8      0.0731
-ss     3.6  -40  wcs   1.35      -1.91  0.526     1.51      66.5 (rerun)  7.19      8.33      0.0731
-ss     3.6  125  wcs   1.35      -1.91  0.526     1.51      83            9.99      10.2      0.0731
-ff     3.0  -40  bcs   1.52      -1.27  0.523     1.5       85.8 (rerun)  7.98      8.66      0.0667
-ff     3.0  125  bcs   1.52      -1.27  0.523     1.5       67.7          11        10.6      0.0667
-ff     3.6  -40  bcs   1.54      -1.22  0.523     1.5       85.6          8.12      6.99      0.0668
-ff     3.6  125  bcs   1.54      -1.22  0.523     1.5       67.6          11.1      9.12      0.0668
-ss     3.3  -40  bcs   1.35      -1.94  0.526     1.51      82.8          7.12      7.91      0.0731
-ss     3.3  27   bcs   1.35      -1.94  0.526     1.51      75.9          8.73      8.53      0.0731
-ss     3.3  125  bcs   1.35      -1.94  0.526     1.51      65.2          9.94      11        0.0731
-ff     3.3  -40  wcs   1.53      -1.26  0.523     1.5       55.1 (rerun)  8.04      7.77      0.0667
-ff     3.3  27   wcs   1.53      -1.26  0.523     1.5       72.2          9.76      7.98      0.0667
-ff     3.3  125  wcs   1.53      -1.26  0.523     1.5       86.8          11.1      9.86      0.0667
+ss     3.0  -40  wcs   1.34      -1.95  0.526     1.51      93.9          7.07      9.22      0.0731
+ss     3.0  125  wcs   1.34      -1.95  0.526     1.51      88.1          9.91      12.8      0.0731
+ss     3.6  -40  wcs   1.35      -1.92  0.526     1.51      93.6          7.19      8.33      0.0731
+ss     3.6  125  wcs   1.35      -1.92  0.526     1.51      88.2          9.99      10.2      0.0731
+ff     3.0  -40  bcs   1.52      -1.27  0.523     1.5       95.5          7.98      8.66      0.0667
+ff     3.0  125  bcs   1.52      -1.27  0.523     1.5       72.9          11        10.6      0.0667
+ff     3.6  -40  bcs   1.54      -1.22  0.523     1.5       95.2          8.12      7         0.0668
+ff     3.6  125  bcs   1.54      -1.22  0.523     1.5       72.8          11.1      9.13      0.0668
+ss     3.3  -40  bcs   1.35      -1.95  0.526     1.51      91.2          7.12      7.91      0.0731
+ss     3.3  27   bcs   1.35      -1.95  0.526     1.51      82.2          8.73      8.53      0.0731
+ss     3.3  125  bcs   1.35      -1.95  0.526     1.51      70.1          9.94      11        0.0731
+ff     3.3  -40  wcs   1.53      -1.26  0.523     1.5       88.9          8.04      7.77      0.0667
+ff     3.3  27   wcs   1.53      -1.26  0.523     1.5       96.3          9.76      7.99      0.0667
+ff     3.3  125  wcs   1.53      -1.26  0.523     1.5       92.6          11.1      9.86      0.0667
 =====  ===  ===  ====  ========  =====  ========  ========  ============  ========  ========  ======
 
-Three stability runs of that record failed to find an operating point with an
-earlier form of the bench. They were rerun with the present bench by
-``signoff sim build/crossings/montane_therm.toml stability --corner
-ss_3v6_m40_wcs,ff_3v0_m40_bcs,ff_3v3_m40_wcs --schematic`` and are marked.
-
-Every block works at every crossing, and every row is met except one. With
-ff transistors and wcs resistors and capacitors at 3.3 V and -40 C the
-follower's phase margin is 55.1 deg in the wide range, under the
-specification's 60 deg. The case stays open in signoff/pending until the
-buffer's compensation is resized.
+Every block works at every crossing, and every row is met. The least phase
+margin is 70.1 deg, with ss transistors against bcs resistors and capacitors
+at 3.3 V and 125 C.
 
 10. The drawn core
 ==================
@@ -399,7 +392,8 @@ bench carries 400 fF from VTS to VDD in its place.
 11.11 VTD cascode out of saturation
     At ss, 3.0 V and 70 C in the high-gain range the VTD cascode had VDS
     0.185 V against VDSAT 0.201 V. G = 2 lowers VTD, and the cascode bias
-    device of 0.5 um x 20 um lowers VBC. The cascode now keeps 0.110 V.
+    device of two 0.5 um x 10 um segments lowers VBC. The cascode now keeps
+    0.110 V.
 
 11.12 Operating points at the cold end
     Newton, gmin and source stepping all failed at ss and -40 C, and
@@ -420,3 +414,17 @@ bench carries 400 fF from VTS to VDD in its place.
     30-minute limit in the high-gain range at tt. Nodesets of ten loop nodes
     did not help. Nodesets of every node from the sweep's last point gave
     the operating point in seconds (section 5).
+
+11.15 Pole of the nulling resistor and M6's gate
+    With ff transistors against wcs resistors and capacitors at 3.3 V and
+    -40 C the follower's margin was 55.1 deg in the wide range. There the
+    rhigh resistor is at its highest, and with M6's 72 um2 gate it made a
+    pole of a few MHz, while the low Miller zero held the loop gain near
+    0 dB up to 3.9 MHz. Three changes were tried in scratch runs of the
+    stability bench over every process corner with typical, wcs and bcs
+    passives, at 3.0 and 3.6 V and -40, 27 and 125 C. A 1 um x 50 um
+    resistor moved the worst case to bcs and 125 C at 57.9 deg, and a
+    1 um x 35 um resistor gave 52.1 deg there. M6 and M7 at twice the width
+    and current gave 34.4 deg at tt, wcs, 3.0 V and -40 C. M6 at the same
+    W/L on an 8 um x 1 um gate gave at least 70.0 deg, and the buffer keeps
+    that size (section 8).

@@ -31,7 +31,9 @@ XM4b  n4    n2    vss   vss   sg13_hv_nmos  w=12u  l=6u    ng=2
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-XM6   out   n1    vss   vss   sg13_hv_nmos  w=24u  l=3u    ng=3   $ wide for gm and low vdsat at 0.3 V out
+* M6 keeps W/L = 8 on a small gate. Its gate and RZ make a pole, and with
+* 3 um gates that pole fell to a few MHz at wcs and -40 C.
+XM6   out   n1    vss   vss   sg13_hv_nmos  w=8u   l=1u    ng=1   $ W/L 8, low vdsat at 0.3 V out
 XM7   out   pb    vdd   vdd   sg13_hv_pmos  w=60u  l=2u    ng=15  $ 15 units, 15 times the bias for slew into 2 pF
 
 * ----------------------------------------------------------------------------

@@ -3,7 +3,8 @@
 # ============================================================================
 """Usage: python3 -m montane.box [--schematic]
 
-Runs the stability bench over the process, supply and temperature box and
+Runs the stability bench over every process corner with typical, wcs and
+bcs resistors and capacitors, at both supply and temperature ends, and
 prints its phase margins. The configuration code is shared with
 montane.crossings.
 """
@@ -29,9 +30,11 @@ class BoxError(Exception):
 # Corners
 # ----------------------------------------------------------------------------
 def corner(process, vdd, temp, passives=None):
-    """Corner entry, with wcs passives at ss and bcs at ff unless told."""
+    """Corner entry, with wcs passives at ss and bcs at ff unless told ("typ" for none)."""
     if passives is None:
         passives = {"ss": "wcs", "ff": "bcs"}.get(process)
+    if passives == "typ":
+        passives = None
     name = f"{process}_{vdd:.1f}".replace(".", "v") + f"_{'m' if temp < 0 else ''}{abs(temp)}"
     entry = {"name": name, "process": process, "vdd": vdd, "temp": temp}
     if passives:
@@ -189,9 +192,10 @@ def cell(figures, name, digits=3):
 def box_corners():
     corners = [corner("tt", vdd, 27) for vdd in (3.0, 3.3, 3.6)]
     for process in ("tt", "ss", "ff", "sf", "fs"):
-        for vdd in (3.0, 3.6):
-            for temp in (-40, 125):
-                corners.append(corner(process, vdd, temp))
+        for passives in ("typ", "wcs", "bcs"):
+            for vdd in (3.0, 3.6):
+                for temp in (-40, 125):
+                    corners.append(corner(process, vdd, temp, passives))
     return corners
 
 

@@ -3,8 +3,9 @@
 # ============================================================================
 """Usage: python3 -m montane.device_range NETLIST...; exits 1 on a device outside the range, 2 on a netlist that can't be read."""
 
-import re
 import sys
+
+from montane.ratio_budget import BudgetError, spice_number
 
 # The kit states its HV MOS model valid over these sizes per finger (um).
 W_MIN, W_MAX = 0.30, 10.0
@@ -12,19 +13,15 @@ L_MIN        = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
 L_MAX        = 10.0
 SLACK        = 1e-9
 
-SUFFIX = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
-VALUE  = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(u|n|m|p)?$", re.I)
-
-
 class RangeError(Exception):
     """A netlist that cannot be read."""
 
 
 def _um(text, where):
-    match = VALUE.match(text)
-    if not match:
-        raise RangeError(f"{where}: not a size: {text!r}")
-    return float(match.group(1)) * SUFFIX[(match.group(2) or "").lower()]
+    try:
+        return spice_number(text) * 1e6
+    except BudgetError as error:
+        raise RangeError(f"{where}: not a size: {error}") from None
 
 
 def _logical_lines(path):

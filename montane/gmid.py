@@ -44,14 +44,14 @@ TEMPS_C  = (-40, 27, 125)
 
 # gm/ID sweep
 SWEEP_W_UM   = 10.0
-SWEEP_L_UM   = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+SWEEP_L_UM   = (0.5, 1.0, 2.0, 5.0, 10.0)
 VGS_MAX      = 3.3
 VGS_STEP     = 0.01
 VDS_SWEEP    = 1.0
 
 # n_s device, triode and saturation
 NS_W_UM      = 2.0
-NS_L_UM      = 20.0
+NS_L_UM      = 10.0
 VDS_TRIODE   = 0.2
 VDS_STEP     = 0.01
 VDS_SAT      = 1.5
@@ -466,7 +466,7 @@ def write_outputs(jobs, results, out_dir):
 
 
 def ns_analysis(raw):
-    """n_s fit of the W = 2 um, L = 20 um device from one ns run."""
+    """n_s fit of the n_s device from one ns run."""
     n_vds = _n_steps(VDS_TRIODE, VDS_STEP)
     triode, sat = raw["triode.txt"], raw["sat.txt"]
     vds = triode[:n_vds, 0]

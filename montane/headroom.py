@@ -84,11 +84,9 @@ def device_lists(picked):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-    except KeyError as error:
-        print(f"headroom: {error.args[0]} is not set; run as a signoff command bench", file=sys.stderr)
+        folder, netlist, header = measure.signoff_env()
+    except measure.MeasureError as error:
+        print(f"headroom: {error}", file=sys.stderr)
         return 2
     try:
         picked = saturated_core_devices(subcircuit(netlist, "ptat_core"))

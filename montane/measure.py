@@ -22,6 +22,18 @@ class MeasureError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Command benches
+# ----------------------------------------------------------------------------
+def signoff_env(environ=None):
+    """Run folder, netlist and header that signoff gives a command bench."""
+    environ = os.environ if environ is None else environ
+    try:
+        return environ["SIGNOFF_DIR"], environ["SIGNOFF_NETLIST"], environ["SIGNOFF_HEADER"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set; run as a signoff command bench") from None
+
+
+# ----------------------------------------------------------------------------
 # Readers
 # ----------------------------------------------------------------------------
 def _lines(path):

@@ -217,6 +217,21 @@ def run_variant(variant, config, corners):
     return results
 
 
+def run_each(function, keys, jobs):
+    """{key: function(key)} in the order of keys, jobs at a time; all failures raised together."""
+    results, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(function, key): key for key in keys}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except SkewError as error:
+                failures.append(str(error))
+    if failures:
+        raise SkewError("runs failed:\n  " + "\n  ".join(sorted(failures)))
+    return {key: results[key] for key in keys}
+
+
 def format_table(results, corners, figures=FIGURES):
     """Text table, one row a variant and corner."""
     lines = [f"{'variant':<9}{'corner':<9}" + "".join(f"{name:>22}" for name in figures)]
@@ -259,18 +274,8 @@ def main(argv=None):
         configs, narrowest = {}, {}
         for variant, delta in VARIANTS.items():
             configs[variant], narrowest[variant] = prepare(variant, delta, OUT_DIR)
-        results, failures = {}, []
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {pool.submit(run_variant, variant, configs[variant], corners): variant
-                       for variant in VARIANTS}
-            for future in concurrent.futures.as_completed(futures):
-                try:
-                    results[futures[future]] = future.result()
-                except SkewError as error:
-                    failures.append(str(error))
-        if failures:
-            raise SkewError("runs failed:\n  " + "\n  ".join(sorted(failures)))
-        results = {variant: results[variant] for variant in VARIANTS}
+        results = run_each(lambda variant: run_variant(variant, configs[variant], corners),
+                           list(VARIANTS), args.jobs)
         table = format_table(results, corners)
         write_csv(ROOT / OUT_DIR / "table.csv", results, corners)
     except (SkewError, OSError) as error:

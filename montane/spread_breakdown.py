@@ -12,7 +12,6 @@ mean, sigma and mean +- 3 sigma of each group and its share of the variance.
 """
 
 import argparse
-import concurrent.futures
 import csv
 import math
 import re
@@ -22,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from montane.skew import (ROOT, CONFIG, IP_DIR, SIGNOFF, SkewError, derived_config,
+from montane.skew import (ROOT, CONFIG, IP_DIR, SIGNOFF, SkewError, derived_config, run_each,
                           is_mos_instance, run_sim, split_comment)
 
 # ----------------------------------------------------------------------------
@@ -190,18 +189,8 @@ def main(argv=None):
         if shutil.which(SIGNOFF) is None:
             raise SkewError(f"{SIGNOFF} not found on PATH")
         configs = {group: prepare(group, OUT_DIR) for group in groups}
-        results, failures = {}, []
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = {pool.submit(run_group, group, configs[group], args.samples): group
-                       for group in groups}
-            for future in concurrent.futures.as_completed(futures):
-                try:
-                    results[futures[future]] = future.result()
-                except SkewError as error:
-                    failures.append(str(error))
-        if failures:
-            raise SkewError("runs failed:\n  " + "\n  ".join(sorted(failures)))
-        results = {group: results[group] for group in groups}
+        results = run_each(lambda group: run_group(group, configs[group], args.samples),
+                           list(groups), args.jobs)
         table = format_table(results)
         with open(ROOT / OUT_DIR / "table.csv", "w", newline="") as handle:
             writer = csv.writer(handle)

@@ -132,11 +132,9 @@ def one_range(folder, header, netlist, name, rsel):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-    except KeyError as error:
-        print(f"stability: {error.args[0]} is not set; run as a signoff command bench", file=sys.stderr)
+        folder, netlist, header = measure.signoff_env()
+    except measure.MeasureError as error:
+        print(f"stability: {error}", file=sys.stderr)
         return 2
     lines = []
     try:

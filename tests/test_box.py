@@ -19,11 +19,14 @@ def test_corner_names_and_passives():
                                           "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}
     assert box.corner("ff", 3.3, 27, "wcs")["name"] == "ff_3v3_27_wcs"
     assert box.corner("tt", 3.6, 125) == {"name": "tt_3v6_125", "process": "tt", "vdd": 3.6, "temp": 125}
+    assert box.corner("ss", 3.6, 125, "typ") == {"name": "ss_3v6_125", "process": "ss", "vdd": 3.6, "temp": 125}
 
 
 def test_box_corners_unique():
     names = [entry["name"] for entry in box.box_corners()]
-    assert len(names) == 23 == len(set(names))
+    assert len(names) == 63 == len(set(names))
+    passives = {entry.get("res", "typ") for entry in box.box_corners() if entry["process"] == "ff"}
+    assert passives == {"typ", "wcs", "bcs"}
 
 
 def test_parse_sim_figures_and_rows():

@@ -34,6 +34,8 @@ def test_edges_inside(capsys):
     ("XP a b c d sg13_hv_pmos w=1u l=0.35u",       "L 0.350"),
     ("XP a b c d sg13_hv_pmos w=1u l=10.5u",       "L 10.500"),
     ("XN a b c d sg13_hv_nmos w=150n l=1u",        "finger W 0.150"),
+    ("XN a b c d sg13_hv_nmos w=1e-6 l=0.4e-6",    "L 0.400"),
+    ("XN a b c d sg13_hv_nmos w=1 l=1u",           "finger W 1000000.000"),
 ])
 def test_outside_found(tmp_path, capsys, line, reason):
     assert device_range.main([str(write(tmp_path, line + "\n"))]) == 1

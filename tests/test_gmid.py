@@ -208,4 +208,5 @@ def test_pmos_deck_is_mirrored():
     assert "VD d 0 -1" in deck
     assert "dc vg 0 -3.3 -0.01" in deck
     assert "mos_ss" in deck and ".temp -40" in deck
-    assert "@n.xm6.nsg13_hv_pmos[gm]" in deck
+    assert "@n.xm5.nsg13_hv_pmos[gm]" in deck
+    assert "xm6" not in deck

@@ -868,3 +868,13 @@ def test_module_dir_overrides_signoff_dir(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.strip().splitlines() == [f"measure: {tmp_path / 'supply.params'}: no value for v_wide_hi"]
+
+
+def test_signoff_env_gives_folder_netlist_header():
+    env = {"SIGNOFF_DIR": "run", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_HEADER": "header.spice"}
+    assert measure.signoff_env(env) == ("run", "cells.spice", "header.spice")
+
+
+def test_signoff_env_missing_variable_fails():
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_HEADER"):
+        measure.signoff_env({"SIGNOFF_DIR": "run", "SIGNOFF_NETLIST": "cells.spice"})

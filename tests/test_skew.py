@@ -126,3 +126,16 @@ def test_parse_and_table():
     with pytest.raises(SkewError, match="no core_min_ua"):
         del figures["core_min_ua"]
         skew.format_table({"narrow": {"tt": figures}}, ("tt",))
+
+
+def test_run_each_keeps_order_of_keys():
+    assert list(skew.run_each(lambda key: key * 2, [3, 1, 2], 2).items()) == [(3, 6), (1, 2), (2, 4)]
+
+
+def test_run_each_raises_every_failure():
+    def one(key):
+        if key != "good":
+            raise skew.SkewError(f"{key} failed")
+        return 1
+    with pytest.raises(skew.SkewError, match="a failed\n  b failed"):
+        skew.run_each(one, ["b", "good", "a"], 3)

@@ -63,7 +63,7 @@ The project's own rows, from the same run, are given in the following table.
 | range_open_error (C) | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 |
 | range_mid_defined (C) | at most 0.2 | 0.00 | 0.00 | 0.00 |
 
-The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there, and every row is met except the buffer's phase margin with ff transistors against wcs resistors and capacitors at 3.3 V and -40 C, which is 55.1 deg and stays open in signoff/pending.
+The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there and every row is met. Over every process corner with typical, wcs and bcs resistors and capacitors at both supply and temperature ends (`make stability-box`, design notes section 8) the buffer's phase margin is at least 70.0 deg.
 
 M1's isolated p-well junction to its VDD ring is not extracted by Magic. Every bench carries it as a 400 fF capacitor from VTS to VDD, the largest value of the kit's junction model on the drawn well, and this stand-in stays listed in signoff/pending.
 
@@ -95,7 +95,7 @@ The long records run outside CI, and their results are in the design notes (doc/
     make width-skew         transfer with every finger 20 nm narrower and wider
     make spread-100         untrimmed spread on 100 mismatch samples
     make spread-breakdown   spread of each device group alone
-    make stability-box      phase margin over process, supply and temperature
+    make stability-box      phase margin over process, passives, supply and temperature
     make crossings          each block's shortest bench at the corner crossings
     make ratio-budget       terms of the slope-ratio error
 
