@@ -72,7 +72,7 @@ width-skew:
 
 # Untrimmed spread on 100 mismatch samples at typical
 spread-100:
-	signoff sim $(CONFIG) spread --corner tt --samples 100 -j 3
+	signoff sim $(CONFIG) spread --corner tt --samples 100 -j 6
 
 # Spread of each device group with mismatch off on every other device
 spread-breakdown:

@@ -150,8 +150,8 @@ representative buffer. The table gives each failing case and the fix taken.
      - serious
      - The core current rose to about 1 uA at 27 C with a kept, and the
        mirror's main devices are 361 um2 at W/L 1 in two 9.5 um segments.
-       range_step settles in 13.2 to 14.7 us on the schematics at the
-       three locked corners.
+       range_step settles in 14.2 to 16.6 us with the core extracted, in
+       ``signoff run signoff/montane_therm.toml``.
      - range_step at 0 and 70 C at every corner
    * - P2
      - The core alone gave sigma 2.24 C on 100 seeds, so mean and 3 sigma
@@ -234,7 +234,8 @@ covers it.
      - serious
      - N1/N2 units went from 480 to 1440 um2, N3 and N4 to 0.5 um fingers
        and each enabled M1 set to 81 um2, and the core current rose to
-       about 1 uA. On 100 samples of the schematics the band is -5.38 to +5.37 C (design notes, section 7).
+       about 1 uA. On 100 samples with the core extracted the band is
+       -4.97 to +4.94 C (design notes, section 7).
      - ``make spread-100`` and ``make spread-breakdown`` (design notes,
        section 7), and the spread row on 30 seeds
    * - C3
@@ -248,7 +249,8 @@ covers it.
        11.15). The least margin over the box is 70.0 deg.
      - ``make stability-box`` over every process corner with typical, wcs
        and bcs passives at 3.0 and 3.6 V and -40 and 125 C (design notes,
-       section 8) and ``make crossings`` (design notes, section 9)
+       section 8), ``make crossings`` (design notes, section 9) and the
+       row buffer_phase_margin at the project's corner ff_wcs_cold
    * - C4
      - With RANGE at 1.5 V the output was 0.188 V and IDD 97.6 uA.
      - serious

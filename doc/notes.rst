@@ -176,15 +176,15 @@ configurations set gmin to 1e-15 S.
 Fingers  Corner    Slope     Ratio     trim_wide   trim_high   VOUT min  VOUT max
                    (mV/K)    (%)       (C)         (C)         (V)       (V)
 =======  ========  ========  ========  ==========  ==========  ========  ========
-drawn    tt        1.818     -1.69     1.41        0.33        0.524     1.507
+drawn    tt        1.818     -1.70     1.41        0.33        0.524     1.507
 drawn    ss_cold   1.831     -1.95     1.34        0.32        0.526     1.511
-drawn    ff_hot    1.806     -1.22     1.54        0.33        0.523     1.505
+drawn    ff_hot    1.807     -1.22     1.54        0.33        0.523     1.505
 -20 nm   tt        1.813     -1.52     1.44        0.33        0.526     1.507
--20 nm   ss_cold   1.826     -1.77     1.37        0.33        0.528     1.512
--20 nm   ff_hot    1.802     -1.04     1.57        0.33        0.525     1.505
+-20 nm   ss_cold   1.827     -1.78     1.37        0.33        0.528     1.512
+-20 nm   ff_hot    1.802     -1.04     1.57        0.33        0.525     1.506
 +20 nm   tt        1.822     -1.85     1.39        0.33        0.523     1.506
-+20 nm   ss_cold   1.835     -2.10     1.32        0.32        0.524     1.511
-+20 nm   ff_hot    1.810     -1.37     1.51        0.33        0.522     1.504
++20 nm   ss_cold   1.835     -2.10     1.31        0.32        0.524     1.511
++20 nm   ff_hot    1.810     -1.38     1.51        0.33        0.521     1.505
 =======  ========  ========  ========  ==========  ==========  ========  ========
 
 The slope moves by 0.3 %, the ratio by 0.18 points and the wide residual by
@@ -193,12 +193,10 @@ The slope moves by 0.3 %, the ratio by 0.18 points and the wide residual by
 7. Mismatch
 ===========
 
-``make spread-100`` runs the spread bench at tt on 100 mismatch samples.
-Its form with --schematic,
-``signoff sim signoff/montane_therm.toml spread --corner tt --samples 100 --schematic -j 3``, run on this sizing before the
-spread bench took its operating points from a sweep down from the hot end,
-gave sigma 1.79 C and mean and 3 sigma of -5.38 to +5.37 C, inside the design target of 6.5 C. A run of ``make spread-100``
-on the drawn core was stopped at 75 of 100 samples and gave no figure.
+``make spread-100`` runs the spread bench at tt on 100 mismatch samples with
+the core extracted. Its run gave a mean of -0.02 C and sigma 1.65 C, so mean
+and 3 sigma span -4.97 to +4.94 C, inside the design target of 6.5 C. The
+single readings lie between -3.43 and +3.50 C.
 
 ``make spread-breakdown`` runs the spread bench with the kit's mismatch
 switched off on every device outside one group. The following table gives
@@ -294,7 +292,10 @@ ff     3.3  125  wcs   1.53      -1.26  0.523     1.5       92.6          11.1  
 
 Every block works at every crossing, and every row is met. The least phase
 margin is 70.1 deg, with ss transistors against bcs resistors and capacitors
-at 3.3 V and 125 C.
+at 3.3 V and 125 C. An earlier run of this record found 55.1 deg with ff
+transistors against wcs resistors and capacitors at 3.3 V and -40 C
+(11.15). That case is kept in signoff/montane_therm.toml as the corner
+ff_wcs_cold, at which every row of the sign-off is held.
 
 10. The drawn core
 ==================

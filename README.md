@@ -28,40 +28,40 @@ The slope ratio of the two ranges is set by the enabled N4 units, six in the wid
 
 ## 2. Results
 
-The figures below come from the run `signoff run signoff/montane_therm.toml`, in which the core is simulated from its extraction and the other blocks from their schematics. Each column is a corner of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). Where a row is taken at several temperatures, the worst is shown.
+The figures below come from the run `signoff run signoff/montane_therm.toml`, in which the core is simulated from its extraction and the other blocks from their schematics. The first three columns are the corners of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). The fourth, ff_wcs_cold (ff transistors with wcs resistors and capacitors, 3.3 V, -40 C), is a corner of the project's own, where the corner crossings once found the buffer's phase margin under its limit. Where a row is taken at several temperatures, the worst is shown.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| trim_wide, residual after trim (C) | at most 2.0 | 1.42 | 1.34 | 1.54 | met, core extracted |
-| trim_high_gain, residual after trim (C) | at most 1.0, stretch | 0.33 | 0.32 | 0.33 | met, core extracted |
-| slope_ratio, error against 6/3 (%) | -5 to 5 | -1.69 | -1.95 | -1.22 | met, core extracted |
-| gain_typical, wide slope (mV/K) | 1.65 to 2.05 | 1.818 | | | met, core extracted |
-| window_low, lowest output (V) | at least 0.30 | 0.524 | 0.526 | 0.523 | met, core extracted |
-| window_high, highest output (V) | at most 1.70 | 1.507 | 1.511 | 1.505 | met, core extracted |
-| range_settling, 0 and 70 C (us) | at most 20 | 15.8 | 16.5 | 15.1 | met, core extracted |
-| buffer_phase_margin (deg) | at least 60 | 89.0 | 67.2 | 67.4 | met, core extracted |
-| power_up_fast, -40 and 125 C (us) | at most 50 | 11.4 | 13.8 | 10.0 | met, core extracted |
-| power_up_slow, -40 and 125 C (us) | at most 50 | 0.02 | 0 | 0.08 | met, core extracted |
-| supply_shift (C) | at most 1.0, stretch 0.3 | 0.13 | 0.10 | 0.16 | met, core extracted |
-| supply_current (uA) | at most 20 | 12.0 | | | met, core extracted |
-| model_agreement (C) | at most 0.3 | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | ff_wcs_cold | State |
+|---|---|---|---|---|---|---|
+| trim_wide, residual after trim (C) | at most 2.0 | 1.42 | 1.34 | 1.54 | 1.53 | met, core extracted |
+| trim_high_gain, residual after trim (C) | at most 1.0, stretch | 0.33 | 0.32 | 0.33 | 0.33 | met, core extracted |
+| slope_ratio, error against 6/3 (%) | -5 to 5 | -1.70 | -1.95 | -1.22 | -1.26 | met, core extracted |
+| gain_typical, wide slope (mV/K) | 1.65 to 2.05 | 1.818 | | | | met, core extracted |
+| window_low, lowest output (V) | at least 0.30 | 0.524 | 0.526 | 0.523 | 0.523 | met, core extracted |
+| window_high, highest output (V) | at most 1.70 | 1.507 | 1.511 | 1.505 | 1.505 | met, core extracted |
+| range_settling, 0 and 70 C (us) | at most 20 | 15.8 | 16.6 | 15.1 | 15.2 | met, core extracted |
+| buffer_phase_margin (deg) | at least 60 | 96.7 | 93.9 | 72.6 | 88.9 | met, core extracted |
+| power_up_fast, -40 and 125 C (us) | at most 50 | 11.4 | 13.8 | 10.0 | 10.7 | met, core extracted |
+| power_up_slow, -40 and 125 C (us) | at most 50 | 0.02 | 0 | 0.08 | 0 | met, core extracted |
+| supply_shift (C) | at most 1.0, stretch 0.3 | 0.13 | 0.10 | 0.16 | 0.16 | met, core extracted |
+| supply_current (uA) | at most 20 | 12.0 | | | | met, core extracted |
+| model_agreement (C) | at most 0.3 | | | | | not built, pending |
 
-The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. On 100 samples of the schematics (`signoff sim signoff/montane_therm.toml spread --corner tt --samples 100 --schematic -j 3`, design notes section 7) sigma is 1.79 C and mean and 3 sigma span -5.38 to +5.37 C. The same run on the drawn core, `make spread-100`, has not been completed.
+The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. On 100 samples with the core extracted (`make spread-100`, design notes section 7) the mean is -0.02 C, sigma 1.65 C, and mean and 3 sigma span -4.97 to +4.94 C.
 
 The row trim_wide_extracted of `signoff run signoff/ptat_core.toml`, which simulates the extracted core with the other blocks on their schematics, is 1.42 C at tt, 1.34 C at ss_cold and 1.54 C at ff_hot against 2 C, and that configuration ends SIGNOFF PASS with DRC clean and LVS matched.
 
-A power-up figure of 0 us means that the output was already inside its 1 C band when the supply ramp ended. The slow ramp also prints the supply at which the output enters that band. It is 1.46 to 1.65 V in the wide range and 2.01 to 2.10 V in the high-gain range at -40 C. At 125 C it is 2.02 V (ss_cold) to the full supply in the wide range and 2.60 to 2.67 V in the high-gain range.
+A power-up figure of 0 us means that the output was already inside its 1 C band when the supply ramp ended. The slow ramp also prints the supply at which the output enters that band. It is 1.45 to 1.65 V in the wide range and 2.01 to 2.10 V in the high-gain range at -40 C. At 125 C it is 1.92 V (ff_wcs_cold) to the full supply in the wide range and 2.60 to 2.67 V in the high-gain range.
 
 The project's own rows, from the same run, are given in the following table.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| saturation_margin, least VDS - VDSAT (V) | at least 0.05 | 0.070 | 0.073 | 0.067 |
-| core_running, least core current (uA) | at least 0.25 | 0.78 | 0.73 | 0.83 |
-| kickback_settling, -40 and 70 C (us) | at most 20 | 4.2 | 4.7 | 3.7 |
-| range_open_current (uA) | at most 20 | 9.2 | 7.1 | 11.1 |
-| range_open_error (C) | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 |
-| range_mid_defined (C) | at most 0.2 | 0.00 | 0.00 | 0.00 |
+| Row | Limit | tt | ss_cold | ff_hot | ff_wcs_cold |
+|---|---|---|---|---|---|
+| saturation_margin, least VDS - VDSAT (V) | at least 0.05 | 0.070 | 0.073 | 0.067 | 0.067 |
+| core_running, least core current (uA) | at least 0.25 | 0.78 | 0.73 | 0.83 | 0.83 |
+| kickback_settling, -40 and 70 C (us) | at most 20 | 4.3 | 4.7 | 3.8 | 4.1 |
+| range_open_current (uA) | at most 20 | 9.2 | 7.1 | 11.1 | 8.0 |
+| range_open_error (C) | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 | 0.00 |
+| range_mid_defined (C) | at most 0.2 | 0.00 | 0.00 | 0.00 | 0.00 |
 
 The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there and every row is met. Over every process corner with typical, wcs and bcs resistors and capacitors at both supply and temperature ends (`make stability-box`, design notes section 8) the buffer's phase margin is at least 70.0 deg.
 
