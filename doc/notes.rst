@@ -200,7 +200,8 @@ single readings lie between -3.43 and +3.50 C.
 
 ``make spread-breakdown`` runs the spread bench with the kit's mismatch
 switched off on every device outside one group. The following table gives
-its run on 60 samples of the schematics.
+its run on 60 samples of the schematics, made before M6 of the buffer took
+its 8 um x 1 um gate (11.15) and not repeated since.
 
 =========  ==========  =================
 Group      Sigma (C)   Share of variance
