@@ -1,0 +1,14 @@
+# ============================================================================
+# __init__.py   montane-therm model of errors and noise
+# ============================================================================
+"""Transfer of the sensor from fitted device laws, and its long records.
+
+law       device laws and the closed form
+fit       fits of the laws to block sweeps
+core      the core loop, mirror ratios and buffer offset solved per temperature
+blocks    decks of the block runs and their readers
+mismatch  Pelgrom terms of the kit and model mismatch samples
+noise     output noise integrated over the ADC tracking band
+bench     the signoff command bench `model`
+records   two-point trim in 1 C steps and 1,000 mismatch samples
+"""
