@@ -5,7 +5,7 @@ CONFIG   := signoff/montane_therm.toml
 PYTHON   := python3
 SIM_DIR  := build/signoff/montane_therm.sim.transfer/spec/transfer/tt
 
-.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench stability-box crossings width-skew spread-100 spread-breakdown layout layout-png clean
+.PHONY: sim test signoff pending gmid gmid-quick ratio-budget bench stability-box crossings width-skew spread-100 spread-breakdown model model-records datasheet-runs datasheet layout layout-png clean
 
 # ----------------------------------------------------------------------------
 # Main job: transfer at typical, both ranges, with its plot
@@ -77,6 +77,37 @@ spread-100:
 # Spread of each device group with mismatch off on every other device
 spread-breakdown:
 	$(PYTHON) -m montane.spread_breakdown
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+MODEL_CORNERS := tt,ss_cold,ff_hot,ff_wcs_cold
+
+# The model bench at every corner, as CI runs it
+model:
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4
+
+# Two-point trim in 1 C steps at every corner and 1,000 mismatch samples at
+# tt, tables in build/model. The bench runs with 1 C steps; a missed row
+# there does not stop the records, which fail on their own if a run is
+# missing.
+model-records:
+	-MODEL_STEP_C=1 signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4 --out build/model_records
+	$(PYTHON) -m model.records build/model_records
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# Runs behind doc/ds_*.png, the core extracted and on its schematic. The
+# spread histogram reads the run of spread-100, the noise curve that of model.
+datasheet-runs:
+	signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot -j 3 --out build/ds/transfer_ext
+	signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot -j 3 --schematic --out build/ds/transfer_sch
+	signoff sim $(CONFIG) power_up_fast range_step --corner tt -j 3 --out build/ds/wave
+
+# Draws from recorded runs only, and names the target of any run missing
+datasheet:
+	$(PYTHON) -m montane.curves
 
 # ----------------------------------------------------------------------------
 # Layout of the core

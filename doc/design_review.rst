@@ -32,8 +32,9 @@ signoff/montane_therm.toml, and a run at every corner is
      - The transfer carries n_s. The N3/N4 ratio a was set from simulation,
        4.67 wide and 9.35 high gain. n_s is fitted from a sweep of the N3/N4
        device at each corner and temperature (design notes, section 2).
-     - transfer at every corner (gain_typical, window_low, window_high) and
-       ``make gmid``
+     - transfer at every corner (gain_typical, window_low, window_high),
+       ``make gmid``, and the model bench, which reads n_s from N3's and
+       N4's own sweeps at every corner (design notes, section 12)
    * - DR2
      - The mirror ratio into the VTD leg scales a, so 40 um2 mirror devices
        give an untrimmed 3 sigma of 10 to 12.6 C.
@@ -58,7 +59,9 @@ signoff/montane_therm.toml, and a run at every corner is
        with 3 units in the wide range and 8 in the high-gain range, so its
        current density changes less than the branch current.
      - transfer's ratio_error_pct at every corner and ``make ratio-budget``,
-       which prints each term from the transfer deck with one change each
+       which prints each term from the transfer deck with one change each.
+       The model bench prints its own ratio_error_pct at every corner, held
+       by the row model_slope_ratio (design notes, section 12)
    * - DR5
      - With 2 pF on VTD and 0.5 to 1.3 uA the 0.2 C settling takes 19 to
        22 us.

@@ -430,3 +430,41 @@ bench carries 400 fF from VTS to VDD in its place.
     and current gave 34.4 deg at tt, wcs, 3.0 V and -40 C. M6 at the same
     W/L on an 8 um x 1 um gate gave at least 70.0 deg, and the buffer keeps
     that size (section 8).
+
+11.16 One charge-based law for N3 and N4
+    The first model fitted VT0, n, beta and a mobility term of the
+    charge-based law to each device's sweep at each temperature. N4 in
+    saturation fitted within 0.13 %, but N3 in triode at VD3 left 0.4 to
+    1 % in current over a window of 1.5 about its operating current, and n
+    ran to values of 0.2 or 6. In the loop 0.1 % of current in N3 against
+    N4 moves VTD by 0.6 mV, which is 0.3 C in the wide range. N3 and N4
+    therefore enter the model as their own sweeps (section 12), and the
+    square law's n_s, beta and VT are read from those sweeps where the
+    devices run.
+
+11.17 N4 read across its saturation knee
+    With N4's sweeps at drains of 0.5 and 1.6 V and a straight line between
+    them, the model's VTD was 56 mV high at 125 C, because at 0.5 V N4 is in
+    triode when hot (VDSAT near 0.6 V). The VTD branch is now swept as one
+    block, the range's M1 units over its N4 units, so N4 sees VTS as its
+    drain.
+
+11.18 Impact ionization in N5
+    At ff and -40 C the mirror's input leg carried 0.06 % more than N3. The
+    difference is the impact-ionization current of N5's drain to the
+    substrate at 1.8 V of VDS, which grows as the device cools and shrinks
+    in the high-gain range, where VTD and N5's source are higher. A model
+    with N5's source current as the mirror's input missed by 0.3 C at
+    ff_hot. The mirror's block run now holds N5 as a transistor with N2's
+    current drawn from its source. The same term moves with the supply,
+    which brought the model's supply shift from 0.03 C to 0.15 C at ff_hot,
+    against 0.16 C on the transistors.
+
+11.19 The drain term of N2
+    VD3 depends on how far N2's drain sits above N1's. A drain term taken
+    from N1's own sweeps at N1's current left VD3 0.03 to 0.06 mV high in
+    the high-gain range, and the same term at an N2 unit's current left it
+    0.05 mV low. Either gave 0.24 to 0.32 C at ff_hot. The pair block now
+    sweeps N2's drain from 0.3 V below the common gate to 1.0 V above it and
+    the model reads VD3's change from there, which brought VD3 within
+    0.012 mV at every corner.

@@ -10,11 +10,16 @@ The strong-inversion devices get the whole law, fitted in log current over a
 window about the operating current that the caller gives.
 """
 
+import math
+
 import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
 from scipy.optimize import least_squares, minimize_scalar
 
 from model import law
+
+
+PAIR_POINTS = 5
 
 
 class FitError(Exception):
@@ -86,8 +91,11 @@ def pair_specific_current(current, vd3, vt, low, high):
     """
     current = np.asarray(current, float)
     keep = (current >= low) & (current <= high)
-    if np.count_nonzero(keep) < 3:
-        raise FitError("pair: fewer than 3 points in the current window")
+    if np.count_nonzero(keep) < PAIR_POINTS:
+        # A narrow window on a coarse sweep takes the nearest points instead.
+        distance = np.abs(np.log(current / math.sqrt(low * high)))
+        keep = np.zeros(current.size, dtype=bool)
+        keep[np.argsort(distance)[:PAIR_POINTS]] = True
     i, v = current[keep], np.asarray(vd3, float)[keep]
 
     def error(log_is):
