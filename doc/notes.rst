@@ -218,6 +218,11 @@ The mirror's main devices hold 361 um2 each at W/L 1. A mirror at W/L 0.5 of
 the same area raised the range settling to 18.6 us and left 10 of 30
 operating points without a solution, so the mirror keeps its share.
 
+The model's 1,000 samples (section 12) give a sigma of 1.55 C. Its mirror
+terms, the main devices of the N1 and VTD legs against the input leg, come
+to 0.85 C, below this table's 1.15 C, which also holds the cascodes, the
+buffer's leg and the cascode bias.
+
 8. Phase margin over the box
 ============================
 
@@ -468,3 +473,122 @@ bench carries 400 fF from VTS to VDD in its place.
     sweeps N2's drain from 0.3 V below the common gate to 1.0 V above it and
     the model reads VD3's change from there, which brought VD3 within
     0.012 mV at every corner.
+
+12. The model
+=============
+
+The model (model/) predicts VOUT against temperature in both ranges from
+block runs that the command bench ``model`` makes at the corner through the
+sign-off's header and netlist. It solves the core loop at each temperature:
+
+* VD3 = Vt [F^-1(k_g I / Is) - F^-1(I / (8 Is))] + E(VD2 - VD1), with F the
+  charge-based inversion function, Is the specific current of one N1/N2
+  unit and E the VD3 that N2's drain adds as it rises above N1's drain.
+* I = I_N3(VTD, VD3), from N3's own sweep at six drain voltages.
+* k_v I = I_branch(VTD) and VTS = VTS_branch(VTD), from the sweep of the
+  range's M1 units over its N4 units.
+* VOUT = VTS + Vos.
+
+I is the current of N2 and N3. k_g and k_v are the mirror's ratios into N1
+and into the VTD branch over I, and Vos is the buffer's offset. Both come
+from a second block run of the mirror bank, start-up, buffer and N5 around
+sources that follow the first solution in temperature. The slope factor n
+comes from the subthreshold slope of an N1/N2 unit between 1 and 100 nA.
+In the strong-inversion limit with ideal mirrors and buffer the loop reduces
+to Vov = n_s f(a) Vt ln 8 with a = k_v beta_3 / (G beta_4), and the tests
+check that limit to 1e-9. The square law's VT, n_s and beta are read from
+the N3 and N4 sweeps where the devices run, so they carry the square law's
+failure at low overdrive when cold, and M1's level shift m = VTS - Vov is
+read from the branch sweep.
+
+The bench prints agreement_c, the largest difference between the model's
+VOUT and the whole circuit's over both ranges, through the transistors' trim
+slope. The following table gives the fitted parameters at 27 C, linear
+between the 25 and 30 C points, from the model bench in
+``signoff run --release signoff/montane_therm.toml``. a is the effective
+ratio k_v beta_3 / (G beta_4) and I the core current in the wide range.
+
+===========  ======  ======  =======  =======  =========  =========  ===========
+Corner       n       n_s     a wide   a high   m wide     m high     I (uA)
+                                               (mV)       (mV)
+===========  ======  ======  =======  =======  =========  =========  ===========
+tt           1.381   1.450   4.280    9.379    11.8       -14.8      0.985
+ss_cold      1.388   1.461   4.282    9.419    10.4       -25.5      0.934
+ff_hot       1.374   1.439   4.276    9.317    14.0       -4.2       1.043
+ff_wcs_cold  1.374   1.439   4.275    9.317    14.0       -4.2       1.042
+===========  ======  ======  =======  =======  =========  =========  ===========
+
+The model's supply shift comes from the second block run at 3.0 and 3.6 V.
+It is 0.09 to 0.15 C in the wide range, against 0.10 to 0.16 C of the
+supply row on the transistors, and most of it is N5's impact-ionization
+current, which follows the mirror's input voltage (section 11.18).
+
+The long records run the bench with 1 C steps and then read its fitted
+points (``make model-records``). The following table gives the two-point
+trim residual of model and transistors in 1 C steps, trim at 0 and 100 C
+wide and at 10 and 60 C high gain.
+
+===========  ==========  ==========  ================  ==============
+Corner       Range       Model (C)   Transistors (C)   Agreement (C)
+===========  ==========  ==========  ================  ==============
+tt           wide        1.302       1.398             0.066
+tt           high gain   0.332       0.327             0.052
+ss_cold      wide        1.238       1.326             0.061
+ss_cold      high gain   0.330       0.324             0.068
+ff_hot       wide        1.480       1.524             0.046
+ff_hot       high gain   0.345       0.330             0.055
+ff_wcs_cold  wide        1.471       1.515             0.050
+ff_wcs_cold  high gain   0.345       0.329             0.060
+===========  ==========  ==========  ================  ==============
+
+The transistors' figures here differ from the transfer row by up to 0.02 C.
+The 1 C and 5 C sweeps land 25 uV apart at the 100 C trim point, which is
+inside the simulator's reltol of 1e-4.
+
+The mismatch terms take the kit's Pelgrom coefficients on the device areas
+of the schematics (model/mismatch.py) and enter the solved model through
+its sensitivities. 1,000 samples at tt give an untrimmed error at 27 C in the wide range with a
+mean of -0.09 C and a sigma of 1.55 C, so mean and 3 sigma span -4.73 to
++4.55 C. The following
+table gives each term's sigma at 27 C in the wide range.
+
+=======================================  ==========
+Term                                     Sigma (C)
+=======================================  ==========
+VD3 (N1 against N2, VT and beta)         0.797
+Mirror ratio into the VTD branch         0.783
+VT of the enabled N4 units               0.609
+VT of the enabled M1 units               0.428
+Mirror ratio into N1                     0.335
+Buffer offset (input pair)               0.293
+VT of N3                                 0.278
+beta of the enabled N4 units             0.127
+beta of N3                               0.108
+=======================================  ==========
+
+The model leaves out the buffer's load mirror, the cascodes and N5, which
+is where its sigma falls short of the transistors' 1.65 C on 100 samples
+(section 7). Mismatch moves the trimmed residual little. Over the 1,000
+samples the wide residual is at most 1.343 C and the high-gain residual
+at most 0.340 C.
+
+Noise comes from .noise of the whole circuit at the corner's temperature in
+the wide range, with Sparse in place of KLU and the operating point held by
+nodesets from a sweep. The output at the sampling capacitor is integrated
+from 1 Hz to 100 MHz, which holds the buffer's closed-loop band and the
+switch's pole. The figure is an estimate, since ngspice's devices make no
+noise in a transient. In ``signoff run --release
+signoff/montane_therm.toml`` it is 228 uV rms at tt and 27 C, or
+0.126 C rms through the wide slope, and 219 to 245 uV rms (0.120 to
+0.135 C rms) at the other corners, each at its own temperature. The density is
+about 600 nV/sqrt(Hz) from 200 Hz to 50 kHz and falls above, and flicker
+noise rises below 200 Hz.
+
+That run also gives the model's agreement as 0.052 to 0.066 C over the four
+corners, the model's slope ratio as -1.96 to -1.17 % against -1.95 to
+-1.22 % on the transistors, and its wide slope at tt as 1.818 mV/K. With the
+fitted n_s and a, the closed form n_s f(a) Vt ln 8 gives 2.09 mV/K at tt.
+In the run of ``make model-records``
+VOV itself rises by 2.14 mV/K between 0 and 100 C at tt, since m falls by
+0.32 mV/K, so the closed form with the fitted n_s and a falls 2.5 % short
+of VOV's slope in the wide range.

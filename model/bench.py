@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from model import blocks, core, extract, fit, law
+from model import blocks, core, extract, fit
 from montane import measure, stability
 
 HIGH_GAIN = (0.0, 70.0)
@@ -138,8 +138,8 @@ def supply_shift_c(s, devices, wide, temps, ratio_sets, slope, top):
     """Model's VOUT change from 3.0 to 3.6 V at the range's top, in C."""
     values = []
     for ratios in ratio_sets:
-        _, sols = extract.fit_range(s, devices, wide, temps, ratios)
-        values.append(at_temp(_, sols, top)[1]["vout"])
+        points, sols = extract.fit_range(s, devices, wide, temps, ratios)
+        values.append(at_temp(points, sols, top)[1]["vout"])
     return (values[1] - values[0]) / slope
 
 
@@ -175,6 +175,12 @@ def main():
                     for t, sol in zip(temps, sols)]
             model[key] = {"temps": temps, "points": points, "solutions": sols, "ratios": ratios,
                           "mirror_gm_i": np.array(gm_i)}
+
+        slopes = {key: measure.trim_line(model[key]["temps"], [sol["vout"] for sol in model[key]["solutions"]],
+                                         *TRIM[key])[0] for key in ("wide", "high")}
+        figures += [("slope_wide_mv_k", 1e3 * slopes["wide"]),
+                    ("slope_high_mv_k", 1e3 * slopes["high"]),
+                    ("ratio_error_pct", 100.0 * (slopes["high"] / slopes["wide"] / measure.SLOPE_RATIO - 1.0))]
 
         run_deck(folder, "whole", blocks.transfer_deck(header, netlist, HIGH_GAIN))
         whole = whole_transfer(folder)

@@ -17,7 +17,7 @@ form Vov = n_s f(a) VD3 with a = k_v beta_3 / (G beta_4).
 """
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq, root
@@ -50,7 +50,6 @@ class Point:
     pair_law: str = "ekv"
     m1:      object = None
     pair_offset: float = 0.0
-    extra:   dict = field(default_factory=dict)
 
     @property
     def vt(self):

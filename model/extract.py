@@ -18,7 +18,6 @@ from model import blocks, core, fit, law
 
 FLOOR    = 1e-16
 BROAD    = (0.15e-6, 6.0e-6)
-NARROW   = 1.5
 PAIR     = 1.1
 PASSES   = 2
 START_I  = 1.0e-6

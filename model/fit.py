@@ -4,17 +4,16 @@
 """Each fit takes one temperature's sweep and returns law parameters.
 
 The slope factor n comes from the straight part of ln ID against VG. The
-drain's gate drive comes from sweeps at several drain voltages.
-The specific current of N1/N2 comes from VD3 of the pair against its current.
-The strong-inversion devices get the whole law, fitted in log current over a
-window about the operating current that the caller gives.
+drain's gate drive comes from sweeps at several drain voltages. The specific
+current of N1/N2 comes from VD3 of the pair against its current, and the
+drain term of N2 from the pair's VD3 against N2's drain offset.
 """
 
 import math
 
 import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
-from scipy.optimize import least_squares, minimize_scalar
+from scipy.optimize import minimize_scalar
 
 from model import law
 
@@ -129,45 +128,3 @@ def pair_offset_term(current, vd3_by_offset, gate_by_offset, offsets, at_current
     if not keep[zero] or np.count_nonzero(keep) < 2:
         raise FitError("pair: N2 leaves saturation at the offsets about 0")
     return PchipInterpolator(offsets[keep], vd3[keep] - vd3[zero], extrapolate=True)
-
-
-# ----------------------------------------------------------------------------
-# Whole law
-# ----------------------------------------------------------------------------
-FREE = ("vt0", "n", "beta", "theta", "lam")
-
-
-def device_law(sets, vt, low, high, guess, free=FREE[:4]):
-    """law.Device fitted to sweeps [(vg, vs, vd, current)] in log current.
-
-    Points between low and high take part. Names outside free keep guess's
-    value.
-    """
-    xs, ys = [], []
-    for vg, vs, vd, current in sets:
-        vg = np.asarray(vg, float)
-        y = np.abs(np.asarray(current, float))
-        keep = (y >= low) & (y <= high)
-        xs.append(np.column_stack((vg[keep], np.broadcast_to(vs, vg.shape)[keep],
-                                   np.broadcast_to(vd, vg.shape)[keep])))
-        ys.append(y[keep])
-    x = np.concatenate(xs)
-    y = np.concatenate(ys)
-    if y.size < len(free) + 2:
-        raise FitError(f"law: {y.size} points between {low:.3g} and {high:.3g} A")
-
-    base = {"vt0": guess.vt0, "n": guess.n, "beta": guess.beta, "theta": guess.theta,
-            "lam": guess.lam, "sigma": guess.sigma}
-
-    def device(p):
-        values = dict(base)
-        values.update(zip(free, p))
-        values["beta"] = np.exp(values["beta"]) if "beta" in free else values["beta"]
-        return law.Device(vt=vt, law=guess.law, **values)
-
-    start = [np.log(base[k]) if k == "beta" else base[k] for k in free]
-    found = least_squares(lambda p: np.log(device(p).current(x[:, 0], x[:, 1], x[:, 2])) - np.log(y),
-                          start, x_scale="jac", xtol=1e-12, ftol=1e-12)
-    if not found.success:
-        raise FitError(f"law: {found.message}")
-    return device(found.x), float(np.max(np.abs(found.fun)))

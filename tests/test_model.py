@@ -273,3 +273,24 @@ def test_samples_add_terms_times_sensitivities():
     values["vd3"][1] = [1e-4, 2e-4]
     out = mismatch.samples(nominal, sens, values)
     np.testing.assert_allclose(out, [[1.001, 2.001], [1.001, 2.0024], [0.999, 1.999]], rtol=1e-12)
+
+
+def test_mismatch_terms_of_known_draws():
+    devices = blocks.core_devices((ROOT / blocks.CORE_SCHEMATIC).read_text())
+    one = np.array([1.0])
+    zero = np.array([0.0])
+    draws = {"n1": (2e-3 * one, 0.01 * one), "n2": (1e-3 * one, zero), "n3": (3e-3 * one, zero),
+             "n4_units": {u: (zero, zero) for u in devices.lines["n4"]},
+             "m1_units": {w[0].lower(): (zero, zero) for w in devices.lines["m1"]},
+             "legs": {"ref": (zero, zero), "g": (zero, zero), "v": (1e-3 * one, zero)},
+             "pair": [0.5e-3 * one, zero]}
+    draws["n4_units"]["a"] = (6e-3 * one, zero)
+    draws["m1_units"]["xm1h"] = (8e-3 * one, zero)
+    wide = mismatch.terms(draws, devices, True, n=1.4, vt=0.025, gm_i=10.0)
+    high = mismatch.terms(draws, devices, False, n=1.4, vt=0.025, gm_i=10.0)
+    assert wide["vd3"][0] == pytest.approx(1e-3 / 1.4 - 0.025 * 0.01)
+    assert (wide["vt4"][0], high["vt4"][0]) == pytest.approx((1e-3, 2e-3))
+    assert (wide["vt_m1"][0], high["vt_m1"][0]) == pytest.approx((0.0, 1e-3))
+    assert wide["k_v"][0] == pytest.approx(-0.01)
+    assert wide["k_g"][0] == pytest.approx(0.0)
+    assert wide["vos"][0] == pytest.approx(0.5e-3)

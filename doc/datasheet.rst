@@ -1,0 +1,374 @@
+.. ============================================================================
+.. datasheet.rst   montane-therm temperature sensor datasheet
+.. ============================================================================
+
+=======================================
+Montane-therm on-die temperature sensor
+=======================================
+
+1. Description
+==============
+
+Montane-therm is an on-die temperature sensor for a CMOS image sensor on IHP
+SG13G2, built from the 3.3 V sg13_hv MOS devices alone. It gives the image
+sensor's ADC a voltage proportional to absolute temperature for dark-current
+and black-level correction. A resistorless three-current-mode PTAT core sets
+the voltage, and a two-stage Miller buffer drives it into the ADC's 2 pF
+sampling capacitor. The RANGE pin selects the wide range from -40 to 125 C
+or the high-gain range from 0 to 70 C. The readout applies a two-point trim
+digitally, so the analog path carries no trim.
+
+2. Features
+===========
+
+* Two ranges on one pin, with the slope ratio set by unit counts.
+* Two-point trim in the readout, with no analog trim.
+* A resistorless core, with every MOS finger inside the kit's stated model
+  range.
+* Drives the ADC's sampling capacitor directly.
+* The core drawn, DRC clean and LVS matched, and simulated from its
+  extraction in every sign-off row.
+* A Python model that carries the trim, mismatch and noise records.
+
+3. Block diagram
+================
+
+The blocks and their nets are shown in the following diagram.
+
+::
+
+                  VDD
+                   |
+      +------------+-----------------------------------------+
+      |  mirror_bank   wide-swing cascoded PMOS mirror        |
+      |   ref    g12    vtd    bias_su     bias_buf (1:4/1:10)|
+      +----+------+------+--------+-----------+--------------+
+           |      |      |        |           |
+      +----+------+------+---+  +-+-------+   |   +----------------+
+      |  ptat_core (drawn)   |  | startup |   +-->| buffer         |
+      |  N1/N2 1:8, N3, N5   |<-+ g12,vtd |       | 2-stage Miller |---+--> VOUT
+      |  N4 6 units, M1 8    |  +---------+  VTS  | PMOS input     |   |
+      |                  vts +--------------------+ inp   inn <----+---+
+      +----------+-----------+                    +----------------+
+                 | sel_wide, sel_high
+           +-----+------+
+           | range_ctl  |<---- RANGE (pull-down, Schmitt input)
+           +------------+
+
+N1 and N2 set VD3 = Vt ln 8 across the triode device N3. N3 and the N4 array
+share VTD, so its overdrive is a fixed multiple of VD3, and M1 takes the
+threshold off it at VTS. RANGE switches three of N4's six units at their
+gates, so the slope ratio of the two ranges is 6/3.
+
+4. Pins
+=======
+
+The top level ip/montane_therm.spice has the following pins.
+
+=====  =========  ====================================================================
+Pin    Type       Description
+=====  =========  ====================================================================
+VDD    supply     positive supply
+VSS    supply     ground and substrate
+RANGE  input      low or open selects the wide range, high selects the high-gain range
+VOUT   output     PTAT voltage into the ADC's sampling capacitor
+=====  =========  ====================================================================
+
+5. Electrical characteristics
+=============================
+
+The figures below come from ``signoff run --release
+signoff/montane_therm.toml`` unless the source names another run. That run
+simulates the core from its extraction and the other blocks from their
+schematics, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V,
+125 C) and ff_wcs_cold (ff transistors with wcs resistors and capacitors,
+3.3 V, -40 C). Typical is tt, and min and max are taken over the four
+corners. The source gives the bench and whether the figure comes from the
+extracted core, the schematics or the model. Where a row is taken at
+several temperatures, its worst is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 7 7 7 7 20
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Supply voltage
+     - 
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+     - specification
+   * - Supply current
+     - 27 C, wide range
+     - 
+     - 12.0
+     - 
+     - uA
+     - idd, extracted
+   * - Supply current, RANGE open
+     - corner temperature
+     - 7.1
+     - 9.2
+     - 11.1
+     - uA
+     - range_open, extracted
+   * - Wide-range slope
+     - trim line 0 to 100 C
+     - 
+     - 1.818
+     - 
+     - mV/K
+     - transfer, extracted
+   * - Slope ratio error
+     - against 6/3
+     - -1.95
+     - -1.70
+     - -1.22
+     - %
+     - transfer, extracted
+   * - Output, lowest
+     - wide range, -40 C
+     - 0.523
+     - 0.524
+     - 
+     - V
+     - transfer, extracted
+   * - Output, highest
+     - high gain, 70 C
+     - 
+     - 1.507
+     - 1.511
+     - V
+     - transfer, extracted
+   * - Trimmed error, wide
+     - -40 to 125 C, trim 0 and 100 C
+     - 
+     - 1.42
+     - 1.54
+     - C
+     - transfer, extracted
+   * - Trimmed error, high gain
+     - 0 to 70 C, trim 10 and 60 C
+     - 
+     - 0.33
+     - 0.33
+     - C
+     - transfer, extracted
+   * - Untrimmed spread
+     - 27 C, mean and 3 sigma of 30 samples, tt
+     - -4.24
+     - 
+     - 3.94
+     - C
+     - spread, extracted
+   * - Supply shift
+     - 3.0 to 3.6 V, 125 C wide and 70 C high gain
+     - 
+     - 0.13
+     - 0.16
+     - C
+     - supply, extracted
+   * - Range settling
+     - to 0.2 C, 0 and 70 C
+     - 
+     - 15.8
+     - 16.6
+     - us
+     - range_step, extracted
+   * - Kick-back settling
+     - to 0.2 C, -40 and 70 C
+     - 
+     - 4.3
+     - 4.7
+     - us
+     - kickback, extracted
+   * - Power-up, 10 us ramp
+     - to 1 C after the ramp, -40 and 125 C
+     - 
+     - 11.4
+     - 13.8
+     - us
+     - power_up_fast, extracted
+   * - Power-up, 1 ms ramp
+     - to 1 C after the ramp, -40 and 125 C
+     - 
+     - 0.02
+     - 0.08
+     - us
+     - power_up_slow, extracted
+   * - Buffer phase margin
+     - 2 pF, both ranges
+     - 72.6
+     - 96.7
+     - 
+     - deg
+     - stability, extracted
+   * - Buffer phase margin, box
+     - every process, passives, supply and temperature end
+     - 70.0
+     - 
+     - 
+     - deg
+     - make stability-box, schematic
+   * - Saturation margin
+     - VDS - VDSAT of the core, 5 K steps
+     - 0.067
+     - 0.070
+     - 
+     - V
+     - headroom, extracted
+   * - Output noise
+     - 1 Hz to 100 MHz, wide range, corner temperature
+     - 0.120
+     - 0.126
+     - 0.135
+     - C rms
+     - model bench .noise, extracted, estimate
+   * - Model agreement
+     - both ranges
+     - 
+     - 0.066
+     - 0.066
+     - C
+     - model bench, model
+
+6. Typical curves
+=================
+
+The curves below are drawn by ``make datasheet`` from the runs that
+``make datasheet-runs``, ``make spread-100`` and ``make model`` record.
+
+.. figure:: ds_transfer.png
+
+   Output against temperature in both ranges at tt, ss_cold and ff_hot,
+   core extracted.
+
+.. figure:: ds_trimmed_error.png
+
+   Reading error after the two-point trim at tt, ss_cold and ff_hot, core
+   extracted and on its schematic.
+
+.. figure:: ds_spread.png
+
+   Untrimmed error at 27 C in the wide range on 100 mismatch samples at tt,
+   core extracted.
+
+.. figure:: ds_power_up.png
+
+   Output through the 10 us supply ramp at tt, -40 and 125 C, core
+   extracted.
+
+.. figure:: ds_range_step.png
+
+   Output through RANGE high and back low at tt, 0 and 70 C, core
+   extracted.
+
+.. figure:: ds_noise.png
+
+   Output noise density at the sampling capacitor at tt and 27 C, wide
+   range, core extracted. This is an estimate from .noise.
+
+7. Application information
+==========================
+
+7.1 Two-point trim
+------------------
+
+The readout stores VOUT at two known temperatures and reads temperature
+through the line between them. In the wide range the trim points are 0 and
+100 C, and in the high-gain range 10 and 60 C. What remains is the
+transfer's bend, which is set by the core's devices and changes little with
+process or mismatch. Over 1,000 model samples of mismatch at tt the wide
+residual stays within 1.343 C and the high-gain residual within 0.340 C.
+Untrimmed, the output at 27 C spreads by a sigma of 1.65 C on 100 samples of
+the transistors, which the trim takes out.
+
+7.2 RANGE
+---------
+
+RANGE low or open gives the wide range, and RANGE high the high-gain range.
+A weak pull-down holds an open pin low, and a Schmitt input with hysteresis
+keeps a slow or mid-level input from drawing a crossing current. Both ranges
+share one trim procedure, each with its own pair of stored readings.
+
+7.3 ADC interface and tracking time
+-----------------------------------
+
+VOUT drives the ADC's sampling switch and capacitor directly. After the
+switch closes onto a capacitor left at 0 V or at VDD, the output returns to
+within 0.2 C of its tracking value within the kick-back settling time, so
+the ADC's tracking phase must be at least that long. After RANGE toggles,
+conversions must wait for the range settling time. After power-up, they must
+wait for the power-up time, counted from the end of the supply ramp.
+
+8. Layout
+=========
+
+The core is drawn with layout/ptat_core.py (``make layout``) and signed off
+in its own configuration, signoff/ptat_core.toml, with DRC clean and LVS
+matched. The mirror, start-up, buffer and range control are schematics with
+estimated wire loads. The drawn core is shown in the following picture.
+
+.. figure:: ptat_core_layout.png
+
+   The drawn core. N1 sits at the centre of the 3x3 common centroid of the
+   N1/N2 units, N4's six units form an array with dummies, and M1's units
+   share one isolated p-well.
+
+The cell is 182.4 um wide and 336.9 um high, 61,442 um2. Its pins are
+labelled on Metal4 lines at the right edge, at the heights given in the
+following table, measured from the cell's lower edge.
+
+=========  ============
+Pin        Height (um)
+=========  ============
+g12        105.4
+vss        140.9
+ref        204.4
+sel_wide   247.0
+sel_high   247.8
+vtd        269.9
+vts        270.7
+vdd        308.0
+=========  ============
+
+M1's isolated p-well junction to its NWell ring is not extracted by Magic.
+Every bench carries it as a 400 fF capacitor from VTS to VDD, which stays an
+open item of the sign-off.
+
+9. Model
+========
+
+The model (model/, design notes section 12) solves the core loop at each
+temperature from block runs at the corner: a subthreshold sweep of an N1/N2
+unit for n, the N1/N2 pair for Is and the drain term, N3's sweep, the VTD
+branch of M1 over N4, and the mirror, start-up, buffer and N5 around a
+stand-in core for the mirror ratios, the buffer's offset and the supply
+terms. Its parameters at 27 C and tt are given in the following table.
+
+======================================  ==========
+Parameter                               tt, 27 C
+======================================  ==========
+n, N1/N2 subthreshold slope factor      1.381
+n_s, N3 and N4 at the operating point   1.450
+a, wide range                           4.280
+a, high-gain range                      9.379
+m, wide range                           11.8 mV
+m, high-gain range                      -14.8 mV
+Core current, wide range                0.985 uA
+======================================  ==========
+
+The command bench ``model`` runs in every sign-off and holds the agreement
+with the transistors within 0.3 C at every corner (row model_agreement). The
+model's own slope ratio is held within 5 % (row model_slope_ratio), and the
+planted fault n4_unit_always_on_model, which ties the gates of one of N4's
+switched units to VTD in the schematic and the drawing, moves it to -23.7
+to -23.3 % and fails that row. The model's records, trim in 1 C steps and
+1,000 mismatch samples, are in the design notes, section 12.

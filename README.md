@@ -2,6 +2,8 @@
 
 Montane-therm is an on-die temperature sensor IP for a CMOS image sensor, built on IHP SG13G2 from the 3.3 V sg13_hv MOS devices alone. A resistorless three-current-mode PTAT core drives a two-stage Miller buffer into the ADC's 2 pF sampling capacitor, and the RANGE pin selects the wide range (-40 to 125 C) or the high-gain range (0 to 70 C).
 
+The datasheet, doc/datasheet.rst, gives the electrical characteristics, typical curves, application, layout and model. The design notes, doc/notes.rst, give the device fits, budgets, long records and design failures, and doc/design_review.rst lists the review findings with the runs that cover them.
+
 ## 1. Block diagram
 
 ```
@@ -28,7 +30,7 @@ The slope ratio of the two ranges is set by the enabled N4 units, six in the wid
 
 ## 2. Results
 
-The figures below come from the run `signoff run signoff/montane_therm.toml`, in which the core is simulated from its extraction and the other blocks from their schematics. The first three columns are the corners of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). The fourth, ff_wcs_cold (ff transistors with wcs resistors and capacitors, 3.3 V, -40 C), is a corner of the project's own, where the corner crossings once found the buffer's phase margin under its limit. Where a row is taken at several temperatures, the worst is shown.
+The figures below come from the run `signoff run --release signoff/montane_therm.toml`, in which the core is simulated from its extraction and the other blocks from their schematics. The first three columns are the corners of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). The fourth, ff_wcs_cold (ff transistors with wcs resistors and capacitors, 3.3 V, -40 C), is a corner of the project's own, where the corner crossings once found the buffer's phase margin under its limit. Where a row is taken at several temperatures, the worst is shown.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_wcs_cold | State |
 |---|---|---|---|---|---|---|
@@ -44,7 +46,7 @@ The figures below come from the run `signoff run signoff/montane_therm.toml`, in
 | power_up_slow, -40 and 125 C (us) | at most 50 | 0.02 | 0 | 0.08 | 0 | met, core extracted |
 | supply_shift (C) | at most 1.0, stretch 0.3 | 0.13 | 0.10 | 0.16 | 0.16 | met, core extracted |
 | supply_current (uA) | at most 20 | 12.0 | | | | met, core extracted |
-| model_agreement (C) | at most 0.3 | | | | | not built, pending |
+| model_agreement (C) | at most 0.3 | 0.066 | 0.061 | 0.052 | 0.057 | met, model against the core extracted |
 
 The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. On 100 samples with the core extracted (`make spread-100`, design notes section 7) the mean is -0.02 C, sigma 1.65 C, and mean and 3 sigma span -4.97 to +4.94 C.
 
@@ -62,6 +64,7 @@ The project's own rows, from the same run, are given in the following table.
 | range_open_current (uA) | at most 20 | 9.2 | 7.1 | 11.1 | 8.0 |
 | range_open_error (C) | -0.2 to 0.2 | 0.00 | 0.00 | 0.00 | 0.00 |
 | range_mid_defined (C) | at most 0.2 | 0.00 | 0.00 | 0.00 | 0.00 |
+| model_slope_ratio, the model's error against 6/3 (%) | -5 to 5 | -1.68 | -1.96 | -1.17 | -1.21 |
 
 The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there and every row is met. Over every process corner with typical, wcs and bcs resistors and capacitors at both supply and temperature ends (`make stability-box`, design notes section 8) the buffer's phase margin is at least 70.0 deg.
 
@@ -98,5 +101,9 @@ The long records run outside CI, and their results are in the design notes (doc/
     make stability-box      phase margin over process, passives, supply and temperature
     make crossings          each block's shortest bench at the corner crossings
     make ratio-budget       terms of the slope-ratio error
+    make model              the model bench at every corner
+    make model-records      two-point trim in 1 C steps and 1,000 model mismatch samples
+
+The datasheet's curves are drawn from recorded runs. `make datasheet-runs` records the transfer, power-up and range-step runs, and `make datasheet` draws doc/ds_*.png from them and from the runs of `make spread-100` and `make model`.
 
 The project needs `signoff`, the sign-off command installed on the machine. The last line of its run decides: only SIGNOFF PASS is signed off. Rows still open are listed in signoff/pending, which the test command prints. Python needs numpy, scipy, pytest, gdstk and matplotlib, which `.ci/run` installs.
