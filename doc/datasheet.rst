@@ -285,10 +285,11 @@ The readout stores VOUT at two known temperatures and reads temperature
 through the line between them. In the wide range the trim points are 0 and
 100 C, and in the high-gain range 10 and 60 C. What remains is the
 transfer's bend, which is set by the core's devices and changes little with
-process or mismatch. Over 1,000 model samples of mismatch at tt the wide
-residual stays within 1.343 C and the high-gain residual within 0.340 C.
-Untrimmed, the output at 27 C spreads by a sigma of 1.65 C on 100 samples of
-the transistors, which the trim takes out.
+process or mismatch. Over 1,000 model samples of mismatch at tt
+(``make model-records``) the wide residual stays within 1.343 C and the
+high-gain residual within 0.340 C. Untrimmed, the output at 27 C spreads by
+a sigma of 1.65 C on 100 samples of the transistors (``make spread-100``),
+which the trim takes out.
 
 7.2 RANGE
 ---------
@@ -370,5 +371,6 @@ with the transistors within 0.3 C at every corner (row model_agreement). The
 model's own slope ratio is held within 5 % (row model_slope_ratio), and the
 planted fault n4_unit_always_on_model, which ties the gates of one of N4's
 switched units to VTD in the schematic and the drawing, moves it to -23.7
-to -23.3 % and fails that row. The model's records, trim in 1 C steps and
+to -23.3 % and fails that row. On the transistors the same fault gives
+-23.7 to -23.4 %. The model's records, trim in 1 C steps and
 1,000 mismatch samples, are in the design notes, section 12.

@@ -68,6 +68,8 @@ The project's own rows, from the same run, are given in the following table.
 
 The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there and every row is met. Over every process corner with typical, wcs and bcs resistors and capacitors at both supply and temperature ends (`make stability-box`, design notes section 8) the buffer's phase margin is at least 70.0 deg.
 
+With `--release` both configurations end SIGNOFF PASS. In the run of signoff/montane_therm.toml the specification's rows and the own rows pass at all four corners, and its three planted faults are caught (n4_unit_always_on fails slope_ratio, n4_unit_always_on_model moves the model's slope ratio to -23.7 to -23.3 % and fails model_slope_ratio, and startup_pullup_off fails power_up_fast). One item of the project's own stays open in signoff/pending, the stand-in for M1's well junction below, which no signoff check can judge.
+
 M1's isolated p-well junction to its VDD ring is not extracted by Magic. Every bench carries it as a 400 fF capacitor from VTS to VDD, the largest value of the kit's junction model on the drawn well, and this stand-in stays listed in signoff/pending.
 
 The transfer at typical is plotted in doc/transfer_tt.png (from `make sim`) and the drawn core in doc/ptat_core_layout.png.
