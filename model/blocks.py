@@ -2,11 +2,12 @@
 # blocks.py   decks of the model's block runs and their readers
 # ============================================================================
 """The blocks take their devices from the core's schematic, so that every
-fit sees the core's own finger geometry. Pass 1 sweeps single devices of the
-core. Pass 2 runs the mirror bank, the start-up and the buffer with the core
-replaced by sources that follow pass 1's solution in temperature. The
-transfer and noise decks run the whole circuit with the core as signoff
-gives it.
+fit sees the core's own finger geometry. Pass 1 sweeps the core's devices,
+each block in a deck of its own: an N1/N2 unit, the pair, N3, an N4 unit,
+N5, the VTD branch of each range and one mirror leg. Pass 2 runs the mirror
+bank, the start-up, the buffer and N5 with the rest of the core replaced by
+sources that follow pass 1's solution in temperature. The transfer and
+noise decks run the whole circuit with the core as signoff gives it.
 """
 
 import math

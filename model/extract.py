@@ -3,10 +3,11 @@
 # ============================================================================
 """Fits each temperature's devices and builds the points of a range.
 
-N1/N2 take the law with n, the drain's gate drive and Is fitted. N3, N4, M1 and N5 enter as
-their own sweeps. The square law's local parameters of N3 and N4 (VT, n_s,
-beta) are read at the operating point that the previous solution found, so
-each pass reports them where the devices run in the core.
+N1/N2 take the charge-based law with n, Is and N2's drain term fitted. N3,
+N5 and the VTD branch (M1 over N4) enter as their own sweeps. The square
+law's local parameters of N3 and N4 (VT, n_s, beta) are read at the
+operating point that the previous solution found, so each pass reports them
+where the devices run in the core.
 """
 
 import math
