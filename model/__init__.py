@@ -3,12 +3,12 @@
 # ============================================================================
 """Transfer of the sensor from fitted device laws, and its long records.
 
-law       device laws and the closed form
+law       device laws, swept devices and the closed form
 fit       fits of the laws to block sweeps
 core      the core loop, mirror ratios and buffer offset solved per temperature
-blocks    decks of the block runs and their readers
+extract   model points of a range from the block sweeps
+blocks    decks of the block runs, the whole circuit and its noise
 mismatch  Pelgrom terms of the kit and model mismatch samples
-noise     output noise integrated over the ADC tracking band
 bench     the signoff command bench `model`
 records   two-point trim in 1 C steps and 1,000 mismatch samples
 """

@@ -23,10 +23,11 @@ import numpy as np
 from model import blocks, core, extract, fit
 from montane import measure, stability
 
-HIGH_GAIN = (0.0, 70.0)
-TRIM      = {"wide": (0.0, 100.0), "high": (10.0, 60.0)}
-REPORT_C  = 27.0
-SUPPLIES  = (3.0, 3.6)
+HIGH_GAIN     = (0.0, 70.0)
+TRIM          = {"wide": (0.0, 100.0), "high": (10.0, 60.0)}
+REPORT_C      = 27.0
+SUPPLIES      = (3.0, 3.6)
+NOISE_AGREE_V = 2e-3    # about 1 C of VOUT in the wide range
 
 
 class BenchError(Exception):
@@ -211,6 +212,10 @@ def main():
                 raise BenchError(f"noise.params: no value for {name}")
         if not params["noise_total_v"] > 0:
             raise BenchError("noise.params: noise_total_v is not positive")
+        expected = float(np.interp(temp_c, whole["wide"]["temp_c"], whole["wide"]["vout"]))
+        if abs(params["noise_vout_v"] - expected) > NOISE_AGREE_V:
+            raise BenchError(f"noise operating point gives VOUT {params['noise_vout_v']:.4f} V, "
+                             f"the transfer {expected:.4f} V")
 
         report = reported(model, REPORT_C)
         with open(os.path.join(folder, "model.pkl"), "wb") as handle:
