@@ -490,8 +490,8 @@ sign-off's header and netlist. It solves the core loop at each temperature:
 * VOUT = VTS + Vos.
 
 I is the current of N2 and N3. k_g and k_v are the mirror's ratios into N1
-and into the VTD branch over I, and Vos is the buffer's offset. Both come
-from a second block run of the mirror bank, start-up, buffer and N5 around
+and into the VTD branch over I, and Vos is the buffer's offset. All three
+come from a second block run of the mirror bank, start-up, buffer and N5 around
 sources that follow the first solution in temperature. The slope factor n
 comes from the subthreshold slope of an N1/N2 unit between 1 and 100 nA.
 In the strong-inversion limit with ideal mirrors and buffer the loop reduces
@@ -547,10 +547,10 @@ inside the simulator's reltol of 1e-4.
 
 The mismatch terms take the kit's Pelgrom coefficients on the device areas
 of the schematics (model/mismatch.py) and enter the solved model through
-its sensitivities. 1,000 samples at tt give an untrimmed error at 27 C in the wide range with a
-mean of -0.09 C and a sigma of 1.55 C, so mean and 3 sigma span -4.73 to
-+4.55 C. The following
-table gives each term's sigma at 27 C in the wide range.
+its sensitivities. 1,000 samples at tt give an untrimmed error at 27 C in
+the wide range with a mean of -0.09 C and a sigma of 1.55 C, so mean and
+3 sigma span -4.73 to +4.55 C. The following table gives each term's sigma
+at 27 C in the wide range.
 
 =======================================  ==========
 Term                                     Sigma (C)
