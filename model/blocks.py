@@ -136,16 +136,21 @@ def core_devices(text):
     return CoreDevices(groups, n4_always, n4_wide, m1_always, m1_high)
 
 
-def mirror_leg(text, names=("xpmr", "xpmr2")):
-    """Instance lines of the mirror's input device, drain segment first."""
+def instances(text, names, where):
+    """Instance lines of the named devices, in the order of names."""
     found = {}
     for raw in text.splitlines():
         words = raw.split("$")[0].split()
         if words and words[0].lower() in names:
             found[words[0].lower()] = words
     if set(found) != set(names):
-        raise BlockError(f"mirror bank lacks {sorted(set(names) - set(found))}")
+        raise BlockError(f"{where} lacks {sorted(set(names) - set(found))}")
     return [found[name] for name in names]
+
+
+def mirror_leg(text, names=("xpmr", "xpmr2")):
+    """Instance lines of the mirror's input device, drain segment first."""
+    return instances(text, names, "mirror bank")
 
 
 def _renamed(words, nets, prefix):

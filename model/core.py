@@ -189,8 +189,9 @@ def ideal(p):
     """The point with the closed form's assumptions.
 
     Weak inversion in N1/N2 with no drain term, the square law in N3 and N4
-    with one n_s and VT0, ideal mirrors and buffer.
+    with one n_s and VT0, ideal mirrors and buffer. N3, N4 and M1 must be
+    law.Device; the bench's swept devices have no law to reduce.
     """
-    n4 = replace(p.n4, law="square", theta=0.0, lam=0.0, sigma=0.0)
-    n3 = replace(p.n3, law="square", theta=0.0, lam=0.0, sigma=0.0, n=n4.n, vt0=n4.vt0)
+    n4 = replace(p.n4, law="square")
+    n3 = replace(p.n3, law="square", n=n4.n, vt0=n4.vt0)
     return replace(p, n3=n3, n4=n4, branch=None, shift=None, offset_term=None, pair_law="weak", k_g=1.0, k_v=1.0, v_os=0.0)

@@ -104,10 +104,6 @@ def square_law(n3, n4, i3, i4, vd3):
     return vt, n_s, beta3, 2.0 * n_s * k4
 
 
-def _swept(vg, seconds, currents, second, vt):
-    return law.Swept(vg, seconds, currents, second, vt)
-
-
 def mirror_gm_over_i(s, j, current):
     """gm/ID of a mirror leg's main device at current, 1/V."""
     vg, i = s.mirror
@@ -135,13 +131,13 @@ def fit_point(s, j, devices, wide, centre=None, k_g=1.0, k_v=1.0, v_os=0.0):
     i_spec = fit.pair_specific_current(s.pair_i, s.pair_s[j][zero], vt, low, high)
     offset_term = fit.pair_offset_term(s.pair_i, s.pair_s[j], s.pair_g[j], blocks.PAIR_OFFSET, i_mid)
 
-    n1 = _swept(s.n1_vg, blocks.N1_VD, s.n1[j], "vd", vt)
+    n1 = law.Swept(s.n1_vg, blocks.N1_VD, s.n1[j], "vd", vt)
     n1.vt0, n1.n = float(np.interp(math.log(k_g * i_mid), np.log(s.n1[j][0]), s.n1_vg)), n
-    n3 = _swept(s.n3_vg, blocks.N3_VD, s.n3[j], "vd", vt)
-    n4 = _swept(s.n4_vg, blocks.N4_VD, s.n4[j], "vd", vt)
+    n3 = law.Swept(s.n3_vg, blocks.N3_VD, s.n3[j], "vd", vt)
+    n4 = law.Swept(s.n4_vg, blocks.N4_VD, s.n4[j], "vd", vt)
     vtd, current, vts = s.branch[wide]
     branch = law.Branch(vtd, current[j], vts[j])
-    n5 = _swept(s.n5_vg, blocks.N5_VS, s.n5[j], "vs", vt)
+    n5 = law.Swept(s.n5_vg, blocks.N5_VS, s.n5[j], "vs", vt)
 
     vt4, n_s, beta3, beta4 = square_law(n3, n4, i_mid, k_v * i_mid / g_units, vd3_mid)
     for device in (n3, n4, n5):

@@ -5,8 +5,8 @@
 
 A device with a law carries
 
-    I = Is [F((VP - VS)/Vt) - F((VP - VD)/Vt)] (1 + lam VDS) / (1 + theta Vov)
-    VP = (VG - VT0 + sigma VDS) / n,   Is = 2 n beta Vt^2,   Vov = VG - VT0
+    I = Is [F((VP - VS)/Vt) - F((VP - VD)/Vt)]
+    VP = (VG - VT0) / n,   Is = 2 n beta Vt^2,   Vov = VG - VT0
 
 with F(x) = ln^2(1 + exp(x/2)) for the whole inversion range. Its limits are
 F = exp(x) in weak inversion and F = (x/2)^2 in strong inversion, where the
@@ -85,9 +85,6 @@ class Device:
     n:      float
     beta:   float
     vt:     float
-    theta:  float = 0.0
-    lam:    float = 0.0
-    sigma:  float = 0.0
     law:    str   = "ekv"
 
     @property
@@ -97,12 +94,8 @@ class Device:
     def current(self, vg, vs, vd):
         """Drain current with the source at vs and the bulk at 0."""
         f, _ = LAWS[self.law]
-        vg = np.asarray(vg, dtype=float)
-        vds = np.asarray(vd, dtype=float) - vs
-        vp = (vg - self.vt0 + self.sigma * vds) / self.n
-        ideal = self.i_spec * (f((vp - vs) / self.vt) - f((vp - vd) / self.vt))
-        overdrive = np.maximum(vg - vs - self.vt0, 0.0)
-        return ideal * (1.0 + self.lam * vds) / (1.0 + self.theta * overdrive)
+        vp = (np.asarray(vg, dtype=float) - self.vt0) / self.n
+        return self.i_spec * (f((vp - vs) / self.vt) - f((vp - vd) / self.vt))
 
     def with_shift(self, dvt=0.0, dbeta=0.0):
         """Same device with VT0 moved by dvt and beta scaled by 1 + dbeta."""

@@ -70,14 +70,7 @@ def trim_rows(data, corner):
 
 
 def _lines(path, names):
-    found = {}
-    for raw in Path(path).read_text(encoding="ascii").splitlines():
-        words = raw.split("$")[0].split()
-        if words and words[0].lower() in names:
-            found[words[0].lower()] = words
-    if set(found) != set(names):
-        raise RecordError(f"{path}: lacks {sorted(set(names) - set(found))}")
-    return [found[name] for name in names]
+    return blocks.instances(Path(path).read_text(encoding="ascii"), names, path)
 
 
 def mismatch_rows(data, count):
