@@ -323,8 +323,9 @@ estimated wire loads. The drawn core is shown in the following picture.
    N1/N2 units, N4's six units form an array with dummies, and M1's units
    share one isolated p-well.
 
-The cell is 182.4 um wide and 336.9 um high, 61,442 um2. Its pins are
-labelled on Metal4 lines at the right edge, at the heights given in the
+The cell is 182.4 um wide and 336.9 um high, 61,442 um2, as drawn in
+build/gds/ptat_core.gds by ``make layout``. Its pins are labelled on Metal4
+lines at the right edge of that drawing, at the heights given in the
 following table, measured from the cell's lower edge.
 
 =========  ============

@@ -436,8 +436,12 @@ bench carries 400 fF from VTS to VDD in its place.
     W/L on an 8 um x 1 um gate gave at least 70.0 deg, and the buffer keeps
     that size (section 8).
 
+The figures of 11.16 to 11.22 come from scratch runs of the model's block
+decks and of ``signoff sim signoff/montane_therm.toml model`` at the corner
+named, before each fix.
+
 11.16 One charge-based law for N3 and N4
-    The first model fitted VT0, n, beta and a mobility term of the
+    At tt and 25 C the first model fitted VT0, n, beta and a mobility term of the
     charge-based law to each device's sweep at each temperature. N4 in
     saturation fitted within 0.13 %, but N3 in triode at VD3 left 0.4 to
     1 % in current over a window of 1.5 about its operating current, and n
@@ -473,6 +477,26 @@ bench carries 400 fF from VTS to VDD in its place.
     sweeps N2's drain from 0.3 V below the common gate to 1.0 V above it and
     the model reads VD3's change from there, which brought VD3 within
     0.012 mV at every corner.
+
+11.20 Fit windows on coarse sweeps
+    At ss_cold the subthreshold fit found 3 points between 1 and 100 nA,
+    as N1's sweep started at 0.1 V, and with 1 C steps the pair's fit found
+    fewer than 3 points in its window of 1.1 about the operating current.
+    N1's gate sweep now starts at -0.2 V, and the pair's fit takes the five
+    nearest points when its window holds fewer.
+
+11.21 Stand-in sources below 0 C
+    The pass-2 sources first followed temperature through pow(temper, k).
+    ngspice's pow() takes no negative base, so below 0 C the stand-in
+    current fell and the mirror's output into N1 read 0.21 uA against
+    0.79 uA at -40 C. The polynomials are now written in Horner form.
+
+11.22 Noise operating point under Sparse
+    With Sparse in place of KLU the noise run found no operating point at
+    tt. Gmin and source stepping and the 500 us transient all failed and
+    left NaN on every node. The run now starts from nodesets of every node,
+    written by a sweep from the hot end, and the bench fails unless its
+    VOUT lies within 2 mV of the transfer's.
 
 12. The model
 =============
