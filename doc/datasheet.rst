@@ -375,3 +375,168 @@ switched units to VTD in the schematic and the drawing, moves it to -23.7
 to -23.3 % and fails that row. On the transistors the same fault gives
 -23.7 to -23.4 %. The model's records, trim in 1 C steps and
 1,000 mismatch samples, are in the design notes, section 12.
+
+10. Readout
+===========
+
+10.1 Function
+-------------
+
+The readout (rtl/, synthesisable SystemVerilog on the kit's 1.2 V standard
+cells) turns the image sensor's ADC codes into a trimmed temperature word,
+holds the trim, and drives the range and power-down controls. It averages
+1 to 64 conversions, reads the average through the range's two-point trim,
+and removes the transfer's fixed bend with a cubic correction whose
+coefficients are fitted by the model at typical.
+
+The ADC assumed by every bench converts 0.30 to 1.70 V to 12 bits. Code k
+stands for 0.30 V + k LSB with an LSB of 1.4 V / 4096 (0.342 mV), rounded to
+the nearest code and held within 0 to 4095. That is about 0.19 C a code in
+the wide range and 0.094 C in the high-gain range.
+
+10.2 Ports
+----------
+
+The top module ``readout`` has the following ports.
+
+===========  =====  ====  ===========================================================
+Port         Dir    Bits  Description
+===========  =====  ====  ===========================================================
+clk          in     1     host clock, 50 MHz
+rst_n        in     1     asynchronous reset, active low, released synchronously
+reg_we       in     1     register write strobe, one clock
+reg_addr     in     4     register address
+reg_wdata    in     16    register write data
+reg_rdata    out    16    register read data at reg_addr, combinational
+adc_code     in     12    conversion result
+adc_valid    in     1     adc_code is new, one clock a conversion
+range_hg     out    1     high-gain range select, CTRL bit 0
+pd           out    1     power-down, CTRL bit 4
+temp         out    16    signed temperature word, 1/128 C a step
+temp_valid   out    1     temp is a new in-range word, one clock
+===========  =====  ====  ===========================================================
+
+10.3 Registers
+--------------
+
+The register map is given in the following table. Addresses 13 to 15 read
+zero, and writes to read-only registers are ignored.
+
+=======  ===============  =========  ========================================================
+Address  Register         Reset      Contents
+=======  ===============  =========  ========================================================
+0        CTRL             0          bit 0 range_hg, bits 3:1 log2 of the conversions a word
+                                     (0 to 6, 7 acts as 6), bit 4 pd
+1        BLANK            3000       clocks after reset, a range change or power-down exit
+                                     during which conversions are discarded (60 us)
+2        TRIM_WIDE_LO     0          average code at 0 C, 12.4 unsigned fixed point
+3        TRIM_WIDE_HI     0          average code at 100 C, 12.4
+4        TRIM_HG_LO       0          average code at 10 C, 12.4
+5        TRIM_HG_HI       0          average code at 60 C, 12.4
+6        CURV_WIDE_K2     fitted     k2 of the wide range, signed, 2^-24 per C
+7        CURV_WIDE_K3     fitted     k3 of the wide range, signed, 2^-30 per C^2
+8        CURV_HG_K2       fitted     k2 of the high-gain range, signed, 2^-24 per C
+9        CURV_HG_K3       fitted     k3 of the high-gain range, signed, 2^-30 per C^2
+10       TRIM_CRC         0          CRC-16 of registers 2 to 9, written last, commits the set
+11       TEMP             0          last word, read only
+12       STATUS           0          read only, bits below
+=======  ===============  =========  ========================================================
+
+STATUS bit 0 is trim_ok (a committed set serves), bit 1 busy (a commit is
+being computed), bit 2 out_of_range (the last average fell outside the
+clamp), bit 3 word_valid (TEMP holds an in-range word of the present
+settings, cleared by a CTRL write or a commit) and bit 4 trim_refused (the
+last commit was refused). The reset
+values of registers 6 to 9 and the windows of the commit are written by
+model/curvature.py into rtl/readout_params.svh.
+
+10.4 Arithmetic
+---------------
+
+Each word averages N = 2^CTRL[3:1] conversions, with the code sum kept
+exactly (six fractional bits of average). With T1 and T2 the range's trim
+temperatures, c1 and c2 its trim codes and c the average code, the readout
+computes
+
+::
+
+    T_lin = T1 + (c - c1) (T2 - T1) / (c2 - c1)
+    T     = T_lin + (T_lin - T1) (T_lin - T2) (k2 + k3 (T_lin - T1))
+
+and issues round(128 T) as a signed 16-bit word. The gain (T2 - T1) / (c2 -
+c1) is computed once, when the set is committed, by a sequential divider,
+and one sequential multiplier serves the word. The correction is zero at
+both trim temperatures, so the trim stays exact there. The word is within
+0.02 C of the same formula in double precision for every average whose
+T_lin lies within -50 to 135 C. An average whose T_lin lies outside that
+clamp sets TEMP to 0x8000 (below) or 0x7FFF (above), sets out_of_range and
+raises no temp_valid.
+
+A conversion counts only while pd is low, the blanking count has run out,
+a trim set serves and no commit is busy. The blanking count reloads from
+BLANK at reset, at a change of range_hg and at the fall of pd. Any CTRL
+write, and the start of a commit, clears the partial average and drops a
+word in progress. A word is issued 115 clocks after the conversion that
+completes it. Conversions must therefore come at least 200 clocks apart,
+far less than a column conversion takes, because an average completed
+while the previous word is computed is dropped.
+
+10.5 Trim store and commit
+--------------------------
+
+Registers 2 to 9 are a staging set, and words are computed from a separate
+active set. Writing TRIM_CRC commits the staging set. The readout computes
+CRC-16/CCITT-FALSE (polynomial 0x1021, initial value 0xFFFF, no reflection,
+no final inversion) over registers 2 to 9 in address order, each register
+high byte first, and compares it with the written value. It then checks,
+for each range, that c1 lies within its window around the design code and
+that c2 - c1 lies within 5 % of the design difference. Busy rises at the
+write of TRIM_CRC. When every check passes, both gains are computed, the
+active set is replaced, trim_ok is set and busy falls 65 clocks after the
+write. A refused commit sets trim_refused within 10 clocks and leaves the
+active set and trim_ok as they were. Writes to registers 2 to 10 while busy
+are ignored.
+
+10.6 Trim procedure
+-------------------
+
+The tester trims each range at its two temperatures, wide at 0 and 100 C
+and high gain at 10 and 60 C. At each temperature it selects the range,
+waits out the blanking, averages 256 conversions and writes the average
+code with four fractional bits to the range's LO or HI register. It then
+writes TRIM_CRC and reads STATUS until busy falls, with trim_ok set and
+trim_refused clear.
+
+10.7 Coefficients and size
+--------------------------
+
+``make curvature`` runs the model bench at tt in 1 C steps and fits k2 and
+k3 of each range to the bend that remains after the two-point trim. It
+writes the reset values and the commit windows into rtl/readout_params.svh,
+and the logic bench's cases into tests/cases/logic. The following table
+gives the fitted coefficients, their register values, and the model's
+worst error after the trim without and with the correction, from that run.
+
+==========  ===========  ========  ===========  ========  ===========  ===========
+Range       k2 (1/C)     Register  k3 (1/C2)    Register  Trim only    Corrected
+                                                          (C)          (C)
+==========  ===========  ========  ===========  ========  ===========  ===========
+wide        -2.695e-4    -4522     -1.339e-6    -1437     1.302        0.155
+high gain   -5.360e-4    -8992     8.92e-7      958       0.332        0.018
+==========  ===========  ========  ===========  ========  ===========  ===========
+
+The commit windows are given in the following table in codes. A trim code
+outside them is refused.
+
+==========  ======================  ======================
+Range       c1 (codes)              c2 - c1 (codes)
+==========  ======================  ======================
+wide        799.94 to 927.63        505.31 to 558.56
+high gain   2775.06 to 3026.13      496.81 to 549.19
+==========  ======================  ======================
+
+A Yosys synthesis on the kit's typical library (``make synth``) maps the
+readout to 2,849 cells, 497 of them flip-flops, on 49,509 um2 of cell area.
+The placed and routed block, its timing at 50 MHz over the slow and fast
+libraries and its cell count after the flow's buffering are not measured
+yet.

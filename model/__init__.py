@@ -11,4 +11,6 @@ blocks    decks of the block runs, the whole circuit and its noise
 mismatch  Pelgrom terms of the kit and model mismatch samples
 bench     the signoff command bench `model`
 records   two-point trim in 1 C steps and 1,000 mismatch samples
+readout   the readout's arithmetic in double precision, with its ADC
+curvature the readout's curvature coefficients and commit windows
 """
