@@ -54,10 +54,6 @@ XLOAD  VOUT track trackb reset resetb VDD 0  adc_sampler
 CISO   XDUT.vts VDD   400f
 
 .control
-* Operating points come from a sweep down from the hot end, where Newton
-* finds the running core; a plain op at the cold end can fail to converge.
-let t_hot = $temp + 5*ceil((130 - $temp)/5)
-set t_hot = "$&t_hot"
 echo "t_close_zero = 103.0005e-6" > kickback.params
 echo "t_open_vdd = 128e-6" >> kickback.params
 echo "t_close_vdd = 129.0005e-6" >> kickback.params
@@ -66,17 +62,12 @@ echo "t_stop = 154e-6" >> kickback.params
 * ----------------------------------------------------------------------------
 * Wide range
 * ----------------------------------------------------------------------------
-save v(VOUT)
-dc temp 100 0 -5
-let s = (v(VOUT)[0] - v(VOUT)[20]) / 100
-echo "slope_wide = $&s" >> kickback.params
-save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-dc temp $t_hot $temp -5
-let last = length(v(VOUT)) - 1
-let vop = v(VOUT)[last]
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
-echo "v_wide_final = $&vop" >> kickback.params
-echo "core_wide_ua = $&core" >> kickback.params
+set t_trim_hi = 100
+set t_trim_lo = 0
+.include benches/running_point.spice
+echo "slope_wide = $slope" >> kickback.params
+echo "v_wide_final = $vop" >> kickback.params
+echo "core_wide_ua = $core_ua" >> kickback.params
 save v(VOUT)
 tran 10n 154u 0 20n uic
 wrdata kickback_wide.txt v(VOUT)
@@ -86,17 +77,12 @@ wrdata kickback_wide.txt v(VOUT)
 * ----------------------------------------------------------------------------
 alterparam rsel = 1
 reset
-save v(VOUT)
-dc temp 60 10 -5
-let s = (v(VOUT)[0] - v(VOUT)[10]) / 50
-echo "slope_high = $&s" >> kickback.params
-save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-dc temp $t_hot $temp -5
-let last = length(v(VOUT)) - 1
-let vop = v(VOUT)[last]
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
-echo "v_high_final = $&vop" >> kickback.params
-echo "core_high_ua = $&core" >> kickback.params
+set t_trim_hi = 60
+set t_trim_lo = 10
+.include benches/running_point.spice
+echo "slope_high = $slope" >> kickback.params
+echo "v_high_final = $vop" >> kickback.params
+echo "core_high_ua = $core_ua" >> kickback.params
 save v(VOUT)
 tran 10n 154u 0 20n uic
 wrdata kickback_high.txt v(VOUT)

@@ -39,10 +39,6 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   400f
 
 .control
-* Operating points come from a sweep down from the hot end, where Newton
-* finds the running core; a plain op at the cold end can fail to converge.
-let t_hot = $temp + 5*ceil((130 - $temp)/5)
-set t_hot = "$&t_hot"
 echo "open_from = 115e-6" > range_open.params
 echo "open_to = 124.5e-6" >> range_open.params
 echo "low_at = 150e-6" >> range_open.params
@@ -66,16 +62,11 @@ wrdata range_open.txt v(VOUT) v(RANGE) i(VSUP) core
 * ----------------------------------------------------------------------------
 alterparam rsel = 1
 reset
-save v(VOUT)
-dc temp 60 10 -5
-let s = (v(VOUT)[0] - v(VOUT)[10]) / 50
-echo "slope_high = $&s" >> range_open.params
-save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-dc temp $t_hot $temp -5
-let last = length(v(VOUT)) - 1
-let vop = v(VOUT)[last]
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
-echo "v_high_ref = $&vop" >> range_open.params
-echo "core_high_ua = $&core" >> range_open.params
+set t_trim_hi = 60
+set t_trim_lo = 10
+.include benches/running_point.spice
+echo "slope_high = $slope" >> range_open.params
+echo "v_high_ref = $vop" >> range_open.params
+echo "core_high_ua = $core_ua" >> range_open.params
 .endc
 .end

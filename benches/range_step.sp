@@ -28,38 +28,28 @@ XLOAD  VOUT VDD 0         adc_load
 CISO   XDUT.vts VDD   400f
 
 .control
-* Operating points come from a sweep down from the hot end, where Newton
-* finds the running core; a plain op at the cold end can fail to converge.
-let t_hot = $temp + 5*ceil((130 - $temp)/5)
-set t_hot = "$&t_hot"
-* Trim slopes of both ranges
-save v(VOUT)
-dc temp 100 0 -5
-let slope_wide = (v(VOUT)[0] - v(VOUT)[20]) / 100
-echo "slope_wide = $&slope_wide" > range_step.params
-save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-dc temp $t_hot $temp -5
-let last = length(v(VOUT)) - 1
-let vop = v(VOUT)[last]
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
-echo "v_wide_final = $&vop" >> range_step.params
-echo "core_wide_ua = $&core"
+* ----------------------------------------------------------------------------
+* Trim slopes and running outputs of both ranges
+* ----------------------------------------------------------------------------
+set t_trim_hi = 100
+set t_trim_lo = 0
+.include benches/running_point.spice
+echo "slope_wide = $slope" > range_step.params
+echo "v_wide_final = $vop" >> range_step.params
+echo "core_wide_ua = $core_ua"
 
 alterparam rsel = 1
 reset
-save v(VOUT)
-dc temp 60 10 -5
-let slope_high = (v(VOUT)[0] - v(VOUT)[10]) / 50
-echo "slope_high = $&slope_high" >> range_step.params
-save v(VOUT) @n.xdut.xmir.xpcg.nsg13_hv_pmos[ids]
-dc temp $t_hot $temp -5
-let last = length(v(VOUT)) - 1
-let vop = v(VOUT)[last]
-let core = 1e6*abs(@n.xdut.xmir.xpcg.nsg13_hv_pmos[ids][last])
-echo "v_high_final = $&vop" >> range_step.params
-echo "core_high_ua = $&core"
+set t_trim_hi = 60
+set t_trim_lo = 10
+.include benches/running_point.spice
+echo "slope_high = $slope" >> range_step.params
+echo "v_high_final = $vop" >> range_step.params
+echo "core_high_ua = $core_ua"
 
+* ----------------------------------------------------------------------------
 * Transient from the wide range
+* ----------------------------------------------------------------------------
 alterparam rsel = 0
 reset
 save v(VOUT)

@@ -303,3 +303,123 @@ covers it.
 The review also found comments with wrong numbers. The start-up, pull-up,
 buffer tail and output-stage comments now give the ranges simulated over the
 corners.
+
+5. Review of the drawn core and the readout's plan
+==================================================
+
+The design with its core drawn and its model was reviewed after both
+configurations met every row with the core extracted. Netlists, the layout,
+the fault patches and the range-step waveform were read, a clean clone ran
+``.ci/run``, and more corners, seeds and uses were simulated on the
+extracted core. The following table gives each failing case, the fix in
+this design and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - ``.ci/run`` on a clean clone took 66 min, and 97 min with 424 min
+       of CPU on a shared machine, against the specification's aim of
+       30 min. Magic's netlist of the core holds 975 devices, fingers and
+       dummies, against 64 in its schematic, and every row simulates it.
+       One spread sample took 2.3 min on it against 5 s on the schematic.
+     - serious
+     - Every row simulates the project's extraction, Magic's netlist with
+       parallel fingers merged, shorted dummies dropped and every capacitor
+       kept (107 devices). Fingers under 1 um stay apart. Sweeps that a
+       bench repeated are dropped, and each fault runs its shortest bench
+       that catches it.
+     - signoff's pex check on the merged netlist, the tests of
+       ``montane.merge``, the tables of CPU time and of every row on both
+       netlists (design notes, section 13), and the time of ``.ci/run`` in
+       the README
+   * - D2
+     - power_up_fast.sp and power_up_slow.sp were 66-line near copies, and
+       signoff reported power_up_slow's 0.02 us at tt as not measured.
+     - minor
+     - Both decks set the ramp and time step and include one description
+       of the bench. The settling time of tens of ns is right, since the
+       output stands just over 1 C from its final value at the ramp's end,
+       and the bench's as_printed entry says so.
+     - power_up_fast and power_up_slow at every corner
+   * - D3
+     - The recorded spread breakdown predated the buffer's final M6.
+     - minor
+     - Rerun on the final netlists with 100 seeds.
+     - ``make spread-breakdown`` (design notes, section 7)
+   * - D4
+     - ``make sim`` on a fresh clone stopped with no drawn core, and the
+       layout's and plot's Python packages came only from ``.ci/run``.
+     - serious
+     - ``make sim`` and ``make test`` install the pinned packages through
+       ``make deps``, which ``.ci/run`` calls too, and draw and extract
+       the core through ``make extracted``.
+     - ``make sim`` alone on a fresh clone, which took MAKE_SIM_TIME
+
+The review also ran cases on the extracted core that showed no fault. The
+sf and fs corner crossings gave trim_wide of at most 1.469 C, a phase
+margin of at least 80.1 deg, range settling of at most 16.0 us and power-up
+of at most 13.1 us. Twenty mismatch samples of the transfer gave trim_wide
+of 1.39 to 1.44 C and a slope ratio of -1.95 to -1.51 %. The spread on 300
+samples of the schematics had a sigma of 1.79 C. After supply dips of 1 us
+to 2.0 V and to 0.5 V the output came back within 1 C in 7.0 us and
+9.95 us, the second through a restart by the start-up. RANGE toggled during
+the 10 us ramp gave the right range at most 14.8 us after the ramp. A
+cubic fitted at tt left 0.08 to 0.18 C of the wide range's trimmed error at
+the four corners, which the readout's curvature correction takes up.
+
+The readout's plan was reviewed with the plan of the whole design. The
+following table gives the findings on the readout's logic, the fix in the
+RTL and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Words came while the sensor was off or settling. Code 0 reads
+       -162 C in the wide range, and a blanking of 25 us counted to
+       adc_valid accepted a code sampled before a range change, since a
+       column conversion takes some 40 us.
+     - serious
+     - A pd bit drives the pd output. BLANK counts host clocks from reset,
+       a range change and the fall of pd, 60 us by default, which covers
+       the range settling and the ADC's latency. Any CTRL write clears the
+       average. The bench's ADC samples 600 clocks before adc_valid, and
+       reads code 0 while pd is high and code 4095 while settling.
+     - the logic bench's reset, blank, blanked and powered_down checks
+       (logic_bench)
+   * - R2
+     - The polynomial folds back outside -40 to 125 C. Codes 2509 to 3669
+       read with the wide trim exceeded the word's 256 C, and code 4095
+       read a believable 192.7 C.
+     - serious
+     - T_lin is clamped to -50 to 135 C. Outside the clamp the word
+       saturates, out_of_range is set and no temp_valid rises.
+     - the logic bench's codes checks, every code of the 12 bits in both
+       ranges (logic_bench)
+   * - R3
+     - A check of c2 > c1 passed 29 of 32 single-bit flips of a wide trim,
+       and a re-trim written LO then HI passed with a mixed pair.
+     - serious
+     - A CRC written last commits the set, with windows on c1 and on
+       c2 - c1. The active set is replaced only after both gains are
+       computed, and no conversion counts while the commit is busy.
+     - the logic bench's flip, window and staging checks (logic_bench)
+
+The same review found two cases that this design does not reach yet. The
+blocks do not follow a power-down, and the kit's stock OpenROAD flow times
+the typical library only. The sensor has no power-down mode so far, and
+the flow's three rows stand in signoff/pending until the readout has been
+through the flow at its slow and fast corners.

@@ -194,25 +194,34 @@ The slope moves by 0.3 %, the ratio by 0.18 points and the wide residual by
 ===========
 
 ``make spread-100`` runs the spread bench at tt on 100 mismatch samples with
-the core extracted. Its run gave a mean of -0.02 C and sigma 1.65 C, so mean
-and 3 sigma span -4.97 to +4.94 C, inside the design target of 6.5 C. The
-single readings lie between -3.43 and +3.50 C.
+the core extracted and its fingers merged (section 13). Its run gave a mean
+of -0.07 C and sigma 1.87 C, so mean and 3 sigma span -5.68 to +5.53 C,
+inside the design target of 6.5 C. The single readings lie between -4.51
+and +4.06 C. The same target's earlier run on Magic's netlist gave a mean
+of -0.02 C and sigma 1.65 C, and the review of the drawn core found 1.79 C
+on 300 samples of the schematics (design review, section 5).
 
-``make spread-breakdown`` runs the spread bench with the kit's mismatch
-switched off on every device outside one group. The following table gives
-its run on 60 samples of the schematics, made before M6 of the buffer took
-its 8 um x 1 um gate (11.15) and not repeated since.
+``make spread-breakdown`` runs the spread bench on the schematics at tt with
+the kit's mismatch switched off on every device outside one group, on 100
+seeds. The following table gives its run on the final netlists, with the
+buffer's M6 at its 8 um x 1 um gate (11.15). N5 adds a sigma of 0.012 C,
+and the range switches, start-up and range control add none, so they are
+left out of it.
 
 =========  ==========  =================
 Group      Sigma (C)   Share of variance
 =========  ==========  =================
-mirror     1.15        40 %
-N1/N2      0.87        23 %
-N3/N4      0.79        19 %
-M1         0.42        5 %
-buffer     0.41        5 %
-all        1.82        100 %
+mirror     1.13        40 %
+N3/N4      0.86        23 %
+N1/N2      0.82        21 %
+M1         0.45        6 %
+buffer     0.40        5 %
+all        1.79        100 %
 =========  ==========  =================
+
+The groups' sigmas add in root sum square to 1.75 C against 1.79 C for all
+devices together. An earlier run of 60 seeds, made before M6 was resized,
+gave the same shares within 4 points.
 
 The mirror's main devices hold 361 um2 each at W/L 1. A mirror at W/L 0.5 of
 the same area raised the range settling to 18.6 us and left 10 of 30
@@ -220,7 +229,7 @@ operating points without a solution, so the mirror keeps its share.
 
 The model's 1,000 samples (section 12) give a sigma of 1.55 C. Its mirror
 terms, the main devices of the N1 and VTD legs against the input leg, come
-to 0.85 C, below this table's 1.15 C, which also holds the cascodes, the
+to 0.85 C, below this table's 1.13 C, which also holds the cascodes, the
 buffer's leg and the cascode bias.
 
 8. Phase margin over the box
@@ -498,6 +507,14 @@ named, before each fix.
     written by a sweep from the hot end, and the bench fails unless its
     VOUT lies within 2 mV of the transfer's.
 
+11.23 Merged narrow fingers
+    The first merge of the extracted core made every group of parallel
+    fingers one instance with m copies. The kit draws w and l once per
+    instance, so N3's sixty 0.5 um fingers shared one width draw, and the
+    untrimmed spread on 300 samples had a sigma of 2.03 C against 1.65 C on
+    Magic's netlist. Fingers narrower than 1 um now stay apart, which gave
+    1.83 C (section 13).
+
 12. The model
 =============
 
@@ -616,3 +633,251 @@ In the run of ``make model-records``
 VOV itself rises by 2.14 mV/K between 0 and 100 C at tt, since m falls by
 0.32 mV/K, so the closed form with the fitted n_s and a falls 2.5 % short
 of VOV's slope in the wide range.
+
+13. Merged extraction and the cost of sign-off
+==============================================
+
+``make extracted`` draws the core, writes Magic's netlist with ``signoff
+extract`` and merges its parallel fingers with ``python3 -m montane.merge``
+into build/extracted/ptat_core_merged.spice. Every row of both
+configurations simulates the merged netlist. Signoff's pex check matches it
+against the schematic and finds all of Magic's wiring capacitance in it
+(section 10). The following table gives the core in the two netlists.
+
+================================  ======  ======
+Item                              Magic   Merged
+================================  ======  ======
+MOS devices                       975     107
+of which shorted dummies          176     0
+Capacitors                        131     131
+================================  ======  ======
+
+A group of parallel fingers becomes one instance with the finger's w and l
+and m set to the finger count. Its ad, as, pd and ps are the means over
+the group, and a finger with drain and source swapped counts its drain
+junction on the group's source side. The fingers carry pre_layout = 0, so
+the kit's fringe term, which it divides by ng, is zero, and each finger
+other than a dummy gives its own as, so the kit takes the junctions as
+given. ng does not serve, since the kit's sg13_hv_nmos sets one finger's
+gate resistance and bulk resistors of 0.002 ng/w for the whole instance.
+In scratch runs at 125 C, N2's 576 fingers as one instance of ng = 576
+had a gate resistance of 35 ohm, where 576 fingers of 43.8 ohm in parallel
+have 0.08 ohm, and 6.19 pF at the N3 end of N2 against 11.02 pF for the
+separate fingers. With m the
+whole core agreed with Magic's netlist within 4e-7 in every port current
+and every port capacitance at 1 MHz, at -40, 27 and 125 C in both ranges
+(scratch runs). ``python3 -m pytest tests/test_merge.py`` checks eight
+fingers of both orientations against their merged instance in the same way.
+
+The kit draws w and l once per instance, 3 nm each, while the VT and
+mobility draws scale with the area of the whole instance. m copies therefore
+share one width and one length draw. With N3's 0.5 um fingers merged as
+well, the untrimmed spread at tt on 300 samples had a sigma well above that
+of Magic's netlist on 100 samples (section 7). Fingers narrower than 1 um
+therefore stay apart, which keeps N3's 60 fingers as drawn. The following
+table gives the spread runs behind that rule, from ``signoff sim
+signoff/montane_therm.toml spread --corner tt --samples N`` and from a
+scratch copy of the spread deck that sets the VT and mobility draws to
+zero. ``-D core_netlist=`` runs Magic's netlist.
+
+=============================  ==================  =======  ========  =========
+Netlist                        Draws               Samples  Mean (C)  Sigma (C)
+=============================  ==================  =======  ========  =========
+Every finger merged            all                 300      -0.03     2.03
+Merged, under 1 um apart       all                 300      -0.05     1.83
+Merged, under 1 um apart       all                 100      -0.07     1.87
+Merged, under 1 um apart       w and l only        100      0.00      0.53
+Magic's                        w and l only        12       -0.11     0.46
+=============================  ==================  =======  ========  =========
+
+The width and length draws of the merged netlist exceed Magic's by less
+than their own sampling error, and in root sum square with the other
+draws they raise the sigma by about 0.02 C. The 30 fixed seeds of the
+spread row draw other numbers on the two netlists, which hold other
+instances, and the row's mean and 3 sigma scatter by about 0.8 C from one
+set of 30 draws to another.
+
+At ff_hot on Magic's netlist the default gmin of 1e-12 S moves VTD by up
+to 0.25 mV along the wide sweep and the wide residual from 1.541 to
+1.663 C. These figures come from ``signoff sim`` at ff_hot on scratch
+copies of the configuration and of the transfer deck that also write VTD,
+one for each gmin, with ``-D core_netlist=`` for Magic's netlist. On the
+merged netlist the two values of gmin give the same VTD within 1 nV and
+the same figures. gmin stays at 1e-15 S, which runs on Magic's netlist
+still need.
+
+The following table gives each bench's CPU time at tt, with every
+temperature of the bench, and the number of such runs in ``signoff run
+signoff/montane_therm.toml``. A bench runs at four corners, twice as many
+where a fault reruns its row, and the spread row runs 30 samples at tt. The
+Magic column comes from ``signoff sim signoff/montane_therm.toml BENCH
+--corner tt`` before the core's extracted key was set, the model with
+``-D core_netlist=``, and the spread from 12 samples of the scratch run
+above. The merged column comes from ``signoff sim
+signoff/montane_therm.toml BENCH --corner tt -j 1`` with the sweeps of this
+section's last paragraphs. Other runs shared the machine during both sets.
+
+==============  ====  ===========  ============  ===========  ============
+Bench           Runs  Magic (s)    Merged (s)    Magic, full  Merged, full
+                                                 run (min)    run (min)
+==============  ====  ===========  ============  ===========  ============
+kickback        4     652          60.0          43.4         4.0
+range_step      4     773          39.6          51.6         2.6
+power_up_slow   4     467          46.3          31.2         3.1
+power_up_fast   8     370          29.6          49.4         3.9
+spread          1     2027         334           33.8         5.6
+supply          4     146          12.1          9.7          0.8
+range_open      4     132          13.9          8.8          0.9
+model           8     95           28.6          12.7         3.8
+idd             1     62           8.1           1.0          0.1
+stability       4     52           6.6           3.4          0.4
+transfer        8     47           6.6           6.3          0.9
+headroom        4     41           6.7           2.7          0.4
+all                                              254          26.7
+==============  ====  ===========  ============  ===========  ============
+
+The model bench gains least, since its block runs take the core's devices
+from the schematic. signoff/ptat_core.toml runs the transfer bench at three
+corners besides.
+
+The following table gives every locked row's figure at tt on Magic's
+netlist and on the merged one, and a tenth of the row's margin at tt. The
+Magic column comes from the runs above and, for the spread row, from
+``signoff run --release signoff/montane_therm.toml`` on the same seeds. The
+merged column comes from ``signoff sim signoff/montane_therm.toml BENCH
+--corner tt -j 1``, with the five decks that the next paragraphs change
+taken as they stood, from a scratch copy of the configuration.
+
+=====================  ==============  ========  ========  ===============
+Row                    Limit           Magic     Merged    Tenth of margin
+=====================  ==============  ========  ========  ===============
+trim_wide (C)          at most 2.0     1.4154    1.4153    0.058
+trim_high_gain (C)     at most 1.0     0.32760   0.32752   0.067
+slope_ratio (%)        -5 to 5         -1.6975   -1.6975   0.33
+spread (C)             -8 to 8         -4.24     -5.97     0.38
+gain_typical (mV/K)    1.65 to 2.05    1.8180    1.8180    0.017
+window_low (V)         at least 0.30   0.52441   0.52441   0.022
+window_high (V)        at most 1.70    1.50693   1.50693   0.019
+range_settling (us)    at most 20      15.780    15.780    0.42
+buffer_phase_margin    at least 60     96.68     96.68     3.7
+(deg)
+power_up_fast (us)     at most 50      11.435    11.435    3.9
+power_up_slow (us)     at most 50      0.0194    0.0197    5.0
+supply_shift (C)       at most 1.0     0.12869   0.12869   0.087
+supply_current (uA)    at most 20      12.021    12.021    0.80
+model_agreement (C)    at most 0.3     0.06598   0.06594   0.023
+=====================  ==============  ========  ========  ===============
+
+Every row but spread moves by less than a thousandth of its margin. The
+spread row moves with its draws, as the spread runs above show. The
+project's own rows move by at most 0.0004 us (kickback_settling), and
+range_open_error and range_mid_defined stay under 3e-6 C.
+
+The power-up, kickback and range-step decks took each range's trim slope
+from a sweep of 100 to 0 C (60 to 10 C in the high-gain range) and its
+running output from a second sweep down from the hot end, which at -40
+and 0 C passed the same points again. benches/running_point.spice now does
+both for these decks and for range_open's high-gain reference. Where the
+corner's temperature lies on the trim points' 5 K grid, one sweep from the
+hot end runs on past the lower trim point and gives both. Elsewhere, as
+for range_open at tt, the slope keeps a sweep of its own. The slope from
+the continued sweep is 1.81804 mV/K at tt, the transfer row's gain,
+against 1.81828 mV/K from a sweep started at 100 C. Since the slope only
+sets each bench's 1 C or 0.2 C band, the settling times move by 0.6 ns or
+less. The following table gives the figures that moved, on
+the merged netlist at tt, from the runs above.
+
+=========================  =======  ===========  ===========
+Figure                     T (C)    Two sweeps   One sweep
+=========================  =======  ===========  ===========
+power_up_fast.settle_us    -40      8.6865       8.6867
+power_up_fast.settle_us    125      11.4346      11.4349
+power_up_slow.settle_us    125      0.01972      0.02025
+kickback.settle_us         -40      3.6205       3.6207
+kickback.settle_us         70       4.2806       4.2809
+range_step.settle_us       70       15.7800      15.7802
+=========================  =======  ===========  ===========
+
+The power-up decks differ only in their ramp and time step. Each sets
+t_ramp and t_step and includes benches/power_up.spice, which holds the
+circuit and its control. In the slow ramp's run at 125 C the wide range's
+VOUT stands 1.0045 C above its final value when the ramp ends, so it
+enters its band 0.020 us later and stays there. That figure is the
+settling time in us, which the bench's as_printed entry tells signoff.
+
+Each fault is aimed at the shortest bench that catches it through its
+row. range_open runs shorter than power_up_fast, but with the start-up
+pull-up off it missed its rows at tt only, where the dead output drifts,
+and met them at the other three corners, so startup_pullup_off stays on
+power_up_fast. The N4 faults build with ``make extracted``, and
+m1_well_without_nbulay with ``make layout``, since signoff extract refuses
+a drawing that fails LVS.
+
+``time signoff run signoff/montane_therm.toml`` took 3 min 28 s on the
+machine's eight cores, with 23.2 min of CPU. Its spec check took 150 s and
+its four faults 57 s. Every row but the flow's three pending rows met its
+limit at every corner, and each fault was caught. ``time signoff run
+signoff/ptat_core.toml`` took 11 s and ended SIGNOFF PASS.
+
+14. The readout
+===============
+
+The readout's RTL is four modules in rtl/. readout.sv holds the register
+file, the CRC check and the commit sequence. readout_reset_sync.sv releases
+the asynchronous reset on the clock, readout_trim.sv holds the staging and
+active trim sets with the sequential divider that computes each range's
+gain, and readout_word.sv holds the averaging, the blanking and the one
+sequential multiplier that serves the word. The datasheet (section 10)
+gives the ports, registers and arithmetic.
+
+``python3 -m montane.logic``, the bench ``logic``, writes a command
+stimulus, runs benches/logic_tb.sv on the RTL in Icarus, and replays the
+log through the double-precision reference of model/readout.py. The
+testbench's ADC samples 600 clocks before each conversion's adc_valid. A
+sample taken while pd is high reads code 0, and one taken within 390 clocks
+of reset, a range change or the fall of pd reads code 4095, so a
+conversion that blanking should have dropped gives a word far off. The
+following table gives each kind of case and the checks that it made in the
+run of ``signoff run signoff/montane_therm.toml``, where logic_bench and
+logic_reset were both 0.
+
+============  =======  ==========================================================================
+Kind          Checks   Cases
+============  =======  ==========================================================================
+reset         171      reset values, no word while blanked, blanking from reset
+store         67       a pattern written to registers 0 to 10 and read back, read-only registers
+transfer      715      the model's transfer at tt in 1 C steps, averaging 1, 4 and 64
+coefficients  1477     k2 and k3 at full scale of both signs over the clamp
+mismatch      1001     20 model mismatch samples at tt, each trimmed on its own codes
+codes         24576    every code of the 12 bits in both ranges, TEMP and STATUS read
+blank         173      range changes, power-down and CTRL writes while averaging
+staging       12       trim writes while converting, a commit while converting, writes while busy
+flip          292      every bit of a committed set and of its CRC flipped, each refused
+window        52       commit windows at their bounds, mixed LO and HI pairs, a good re-trim
+latency       6138     a word within 200 clocks of each completed average
+outputs       66       range_hg and pd against the CTRL bits last written
+blanked       56       conversions dropped by blanking, which may give no word
+powered_down  10       conversions dropped while pd is high
+untrimmed     6        conversions dropped with no committed trim
+busy          1        conversions dropped while a commit is busy
+============  =======  ==========================================================================
+
+Each word must lie within 0.02 C of the reference where the reference's
+T_lin lies inside the clamp, and be 0x8000 or 0x7FFF with out_of_range
+set and no temp_valid outside it. Averages within 0.001 C of the clamp's
+edges are taken either way. The reset test holds reset for some clocks at
+the start and in the middle of the run and counts every output bit that is
+X or Z during and after reset. The longest word took 115 clocks from its
+last conversion.
+
+The planted fault tests/faults/curvature_ranges_swapped.patch corrects each
+range with the other range's k2 and k3. In the same run it failed 8,052
+checks of logic_bench.
+
+A Yosys synthesis on the kit's typical library (``make synth``) gives 2,849
+cells, against the budget of 3,000. In scratch runs the synthesis step of
+the kit's stock OpenROAD flow gave 3,969 cells with its defaults, 519 of
+them buffers, and 3,674 cells with area mapping and Booth multipliers. The
+flow's own count may therefore exceed the budget, which the flow's run
+decides.
+

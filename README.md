@@ -1,8 +1,8 @@
 # montane-therm
 
-Montane-therm is an on-die temperature sensor IP for a CMOS image sensor, built on IHP SG13G2 from the 3.3 V sg13_hv MOS devices alone. A resistorless three-current-mode PTAT core drives a two-stage Miller buffer into the ADC's 2 pF sampling capacitor, and the RANGE pin selects the wide range (-40 to 125 C) or the high-gain range (0 to 70 C).
+Montane-therm is an on-die temperature sensor IP for a CMOS image sensor, built on IHP SG13G2 from the 3.3 V sg13_hv MOS devices alone. A resistorless three-current-mode PTAT core drives a two-stage Miller buffer into the ADC's 2 pF sampling capacitor, and the RANGE pin selects the wide range (-40 to 125 C) or the high-gain range (0 to 70 C). A digital readout in SystemVerilog (rtl/) turns the ADC's codes into a temperature word through a two-point trim and a fixed curvature correction, holds the trim behind a CRC, and drives the range and power-down controls.
 
-The datasheet, doc/datasheet.rst, gives the electrical characteristics, typical curves, application, layout and model. The design notes, doc/notes.rst, give the device fits, budgets, long records and design failures, and doc/design_review.rst lists the review findings with the runs that cover them.
+The datasheet, doc/datasheet.rst, gives the electrical characteristics, typical curves, application, layout, model and readout. The design notes, doc/notes.rst, give the device fits, budgets, long records and design failures, and doc/design_review.rst lists the review findings with the runs that cover them.
 
 ## 1. Block diagram
 
@@ -23,14 +23,20 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, typical 
               | sel_wide, sel_high
         +-----+------+
         | range_ctl  |<---- RANGE (pull-down, Schmitt input)
-        +------------+
+        +------------+        ^
+                              | range_hg                      column ADC (image sensor)
+        +---------------------+--------------------+          12 bits, 0.30 to 1.70 V
+        |  readout (rtl/, 1.2 V standard cells)    |<---- adc_code, adc_valid <--- VOUT
+        |  average 1 to 64, two-point trim, cubic  |
+        |  correction, CRC-committed trim store    |----> temp, temp_valid, pd
+        +------------------------------------------+<---> register port
 ```
 
-The slope ratio of the two ranges is set by the enabled N4 units, six in the wide range and three in the high-gain range, so G = 2.
+The slope ratio of the two ranges is set by the enabled N4 units, six in the wide range and three in the high-gain range, so G = 2. The readout runs at 1.2 V, while RANGE takes VDD levels and the sensor has no power-down pin yet, so range_hg and pd do not reach the sensor until level shifters and a power-down mode are built.
 
 ## 2. Results
 
-The figures below come from the run `signoff run --release signoff/montane_therm.toml`, in which the core is simulated from its extraction and the other blocks from their schematics. The first three columns are the corners of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). The fourth, ff_wcs_cold (ff transistors with wcs resistors and capacitors, 3.3 V, -40 C), is a corner of the project's own, where the corner crossings once found the buffer's phase margin under its limit. Where a row is taken at several temperatures, the worst is shown.
+The figures below come from the run `signoff run signoff/montane_therm.toml`, in which the core is simulated from the project's extraction of its layout, with parallel fingers merged and every wiring capacitor kept (design notes, section 13), and the other blocks from their schematics. The first three columns are the corners of the specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C). The fourth, ff_wcs_cold (ff transistors with wcs resistors and capacitors, 3.3 V, -40 C), is a corner of the project's own, where the corner crossings once found the buffer's phase margin under its limit. Where a row is taken at several temperatures, the worst is shown.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_wcs_cold | State |
 |---|---|---|---|---|---|---|
@@ -47,8 +53,13 @@ The figures below come from the run `signoff run --release signoff/montane_therm
 | supply_shift (C) | at most 1.0, stretch 0.3 | 0.13 | 0.10 | 0.16 | 0.16 | met, core extracted |
 | supply_current (uA) | at most 20 | 12.0 | | | | met, core extracted |
 | model_agreement (C) | at most 0.3 | 0.066 | 0.061 | 0.052 | 0.057 | met, model against the core extracted |
+| logic_bench, failed checks (count) | at most 0 | 0 | | | | met, readout RTL in Icarus |
+| logic_reset, unknown output bits (count) | at most 0 | 0 | | | | met, readout RTL in Icarus |
+| flow_setup_slack (ns) | at least 0 | | | | | pending, flow not run yet |
+| flow_hold_slack (ns) | at least 0 | | | | | pending, flow not run yet |
+| flow_violations (count) | at most 0 | | | | | pending, flow not run yet |
 
-The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -4.24 to +3.94 C against a limit of 8 C. On 100 samples with the core extracted (`make spread-100`, design notes section 7) the mean is -0.02 C, sigma 1.65 C, and mean and 3 sigma span -4.97 to +4.94 C.
+The spread row is taken at tt on 30 fixed-seed mismatch samples in the same run. Mean and 3 sigma span -5.97 to +4.72 C against a limit of 8 C. On 100 samples with the core extracted (`make spread-100`, design notes section 7) the mean is -0.07 C, sigma 1.87 C, and mean and 3 sigma span -5.68 to +5.53 C.
 
 The row trim_wide_extracted of `signoff run signoff/ptat_core.toml`, which simulates the extracted core with the other blocks on their schematics, is 1.42 C at tt, 1.34 C at ss_cold and 1.54 C at ff_hot against 2 C, and that configuration ends SIGNOFF PASS with DRC clean and LVS matched.
 
@@ -68,7 +79,7 @@ The project's own rows, from the same run, are given in the following table.
 
 The shortest bench of each block was also run at the corner crossings of the specification's ranges (`make crossings`, design notes section 9). Every block works there and every row is met. Over every process corner with typical, wcs and bcs resistors and capacitors at both supply and temperature ends (`make stability-box`, design notes section 8) the buffer's phase margin is at least 70.0 deg.
 
-With `--release` both configurations end SIGNOFF PASS. In the run of signoff/montane_therm.toml the specification's rows and the own rows pass at all four corners, and its three planted faults are caught (n4_unit_always_on fails slope_ratio, n4_unit_always_on_model moves the model's slope ratio to -23.7 to -23.3 % and fails model_slope_ratio, and startup_pullup_off fails power_up_fast). One item of the project's own stays open in signoff/pending, the stand-in for M1's well junction below, which no signoff check can judge.
+The run of signoff/montane_therm.toml ends SIGNOFF OPEN. Every row is met at every corner but the flow's three rows, which stay in signoff/pending until the readout has been through the kit's OpenROAD flow. Its four planted faults are caught. n4_unit_always_on fails slope_ratio, n4_unit_always_on_model moves the model's slope ratio to -23.7 to -23.3 % and fails model_slope_ratio, startup_pullup_off fails power_up_fast, and curvature_ranges_swapped, which corrects each range with the other range's curvature coefficients, fails logic_bench with 8,052 failed checks. `signoff run --release signoff/ptat_core.toml` ends SIGNOFF PASS. One further item of the project's own stays open in signoff/pending, the stand-in for M1's well junction below, which no signoff check can judge.
 
 M1's isolated p-well junction to its VDD ring is not extracted by Magic. Every bench carries it as a 400 fF capacitor from VTS to VDD, the largest value of the kit's junction model on the drawn well, and this stand-in stays listed in signoff/pending.
 
@@ -91,6 +102,8 @@ The main job simulates the transfer at typical in both ranges, prints its figure
 
     make sim
 
+Both it and the test command first install the project's Python packages (`make deps`, from requirements.txt), draw the core and extract it (`make extracted`), so a fresh clone needs no other step.
+
 The test command runs the unit tests, checks every MOS finger against the kit's model range, draws the core and measures its latch-up tie distance and wide-metal spacing, and then runs the whole sign-off of every configuration in signoff/:
 
     make test
@@ -105,7 +118,10 @@ The long records run outside CI, and their results are in the design notes (doc/
     make ratio-budget       terms of the slope-ratio error
     make model              the model bench at every corner
     make model-records      two-point trim in 1 C steps and 1,000 model mismatch samples
+    make logic              the readout's logic bench and reset test alone
+    make curvature          fits the curvature coefficients and writes rtl/readout_params.svh
+    make synth              cell count and area of the readout on the kit's typical library
 
 The datasheet's curves are drawn from recorded runs. `make datasheet-runs` records the transfer, power-up and range-step runs, and `make datasheet` draws doc/ds_*.png from them and from the runs of `make spread-100` and `make model`.
 
-The project needs `signoff`, the sign-off command installed on the machine. The last line of its run decides: only SIGNOFF PASS is signed off. Rows still open are listed in signoff/pending, which the test command prints. Python needs numpy, scipy, pytest, gdstk and matplotlib, which `.ci/run` installs.
+The project needs `signoff`, the sign-off command installed on the machine. The last line of its run decides: only SIGNOFF PASS is signed off. Rows still open are listed in signoff/pending, which the test command prints. The Python packages are pinned in requirements.txt. The logic bench needs Icarus Verilog and `make synth` needs Yosys, both on the machine image, and `.ci/run` installs Icarus Verilog from Debian where it is missing.
