@@ -360,7 +360,9 @@ this design and the run that covers it.
      - ``make sim`` and ``make test`` install the pinned packages through
        ``make deps``, which ``.ci/run`` calls too, and draw and extract
        the core through ``make extracted``.
-     - ``make sim`` alone on a fresh clone, which took MAKE_SIM_TIME
+     - ``make sim`` alone on a fresh clone with an empty HOME, which drew,
+       extracted and simulated the core in 11 s on this machine, whose
+       Python packages were already installed
 
 The review also ran cases on the extracted core that showed no fault. The
 sf and fs corner crossings gave trim_wide of at most 1.469 C, a phase
