@@ -112,16 +112,9 @@ def range_fit(temps, vout, key):
 # ----------------------------------------------------------------------------
 # Mismatch samples
 # ----------------------------------------------------------------------------
-def instances(path, names):
-    return blocks.instances(Path(path).read_text(encoding="ascii"), names, path)
-
-
 def sample_transfer(data, count):
     """VOUT of count mismatch samples at SAMPLE_STEP_C points, by range."""
-    devices = blocks.core_devices(Path(blocks.CORE_SCHEMATIC).read_text(encoding="ascii"))
-    legs = {k: instances(blocks.MIRROR_SCHEMATIC, (f"xpm{k[0]}", f"xpm{k[0]}2")) for k in ("ref", "g", "v")}
-    pair = instances("ip/buffer.spice", ("xm1", "xm2"))
-    draws = mismatch.draw(devices, legs, pair, count)
+    devices, draws = records.design_draws(count)
 
     out = {}
     for key, wide in (("wide", True), ("high", False)):

@@ -73,12 +73,17 @@ def _lines(path, names):
     return blocks.instances(Path(path).read_text(encoding="ascii"), names, path)
 
 
-def mismatch_rows(data, count):
-    """Untrimmed error at 27 C and trimmed residuals of count samples."""
+def design_draws(count):
+    """Core devices of the schematic and count mismatch draws of the design."""
     devices = blocks.core_devices(Path(blocks.CORE_SCHEMATIC).read_text(encoding="ascii"))
     legs = {k: _lines(blocks.MIRROR_SCHEMATIC, (f"xpm{k[0]}", f"xpm{k[0]}2")) for k in ("ref", "g", "v")}
     pair = _lines("ip/buffer.spice", ("xm1", "xm2"))
-    draws = mismatch.draw(devices, legs, pair, count)
+    return devices, mismatch.draw(devices, legs, pair, count)
+
+
+def mismatch_rows(data, count):
+    """Untrimmed error at 27 C and trimmed residuals of count samples."""
+    devices, draws = design_draws(count)
 
     out = {}
     for key, wide in (("wide", True), ("high", False)):
