@@ -77,15 +77,15 @@ VOUT   output     PTAT voltage into the ADC's sampling capacitor
 5. Electrical characteristics
 =============================
 
-The figures below come from ``signoff run --release
-signoff/montane_therm.toml`` unless the source names another run. That run
-simulates the core from its extraction and the other blocks from their
-schematics, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ff_hot (3.6 V,
-125 C) and ff_wcs_cold (ff transistors with wcs resistors and capacitors,
-3.3 V, -40 C). Typical is tt, and min and max are taken over the four
-corners. The source gives the bench and whether the figure comes from the
-extracted core, the schematics or the model. Where a row is taken at
-several temperatures, its worst is given.
+The figures below come from ``signoff run signoff/montane_therm.toml``
+unless the source names another run. That run simulates the core from its
+extraction, with parallel fingers merged and every wiring capacitor kept,
+and the other blocks from their schematics, at tt (3.3 V, 27 C), ss_cold
+(3.0 V, -40 C), ff_hot (3.6 V, 125 C) and ff_wcs_cold (ff transistors with
+wcs resistors and capacitors, 3.3 V, -40 C). Typical is tt, and min and max
+are taken over the four corners. The source gives the bench and whether the
+figure comes from the extracted core, the schematics or the model. Where a
+row is taken at several temperatures, its worst is given.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +163,9 @@ several temperatures, its worst is given.
      - transfer, extracted
    * - Untrimmed spread
      - 27 C, mean and 3 sigma of 30 samples, tt
-     - -4.24
+     - -5.97
      - 
-     - 3.94
+     - 4.72
      - C
      - spread, extracted
    * - Supply shift
@@ -288,7 +288,7 @@ transfer's bend, which is set by the core's devices and changes little with
 process or mismatch. Over 1,000 model samples of mismatch at tt
 (``make model-records``) the wide residual stays within 1.343 C and the
 high-gain residual within 0.340 C. Untrimmed, the output at 27 C spreads by
-a sigma of 1.65 C on 100 samples of the transistors (``make spread-100``),
+a sigma of 1.87 C on 100 samples of the transistors (``make spread-100``),
 which the trim takes out.
 
 7.2 RANGE

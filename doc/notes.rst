@@ -515,6 +515,12 @@ named, before each fix.
     Magic's netlist. Fingers narrower than 1 um now stay apart, which gave
     1.83 C (section 13).
 
+11.24 Datasheet curves on the merged netlist
+    The curves script took a run's core as extracted only where signoff's
+    cells file named Magic's netlist, so after the merge it refused every
+    run of the drawn core and drew no curve. It now takes either of
+    signoff's two headers for an extracted core.
+
 12. The model
 =============
 

@@ -54,8 +54,9 @@ TRIMS = {
 COLOURS     = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 RANGE_NAMES = {"wide": "wide", "high": "high gain"}
 
-# Header line that signoff writes in a run's cells file for the drawn core
-EXTRACTED_MARK = "ptat_core, extracted by Magic"
+# Header lines that signoff writes in a run's cells file for the drawn core,
+# from Magic's netlist or from the project's merged one
+EXTRACTED_MARKS = ("* ptat_core, extracted by Magic", "* ptat_core, extracted by the project")
 
 
 # ----------------------------------------------------------------------------
@@ -68,7 +69,8 @@ def check_core(folder, extracted):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    if (EXTRACTED_MARK in text) != extracted:
+    lines = {line.strip() for line in text.splitlines()}
+    if any(mark in lines for mark in EXTRACTED_MARKS) != extracted:
         want = "extracted" if extracted else "on its schematic"
         raise MeasureError(f"{path}: the core is not {want}")
 

@@ -155,6 +155,16 @@ def test_garbled_file_fails(tmp_path):
         curves.curve_transfer(ext, tmp_path / "transfer.png", corners=("tt",))
 
 
+def test_merged_extraction_counts_as_extracted(tmp_path):
+    merged = "* The cells of bench transfer\n* ptat_core, extracted by the project\n"
+    ext = transfer_runs(tmp_path / "ext", ("tt",), merged)
+    curves.curve_transfer(ext, tmp_path / "transfer.png", corners=("tt",))
+    assert (tmp_path / "transfer.png").stat().st_size > 0
+    sch = transfer_runs(tmp_path / "sch", ("tt",), merged)
+    with pytest.raises(MeasureError, match="not on its schematic"):
+        curves.curve_trimmed_error(sch, ext, tmp_path / "error.png", corners=("tt",))
+
+
 def test_schematic_run_in_place_of_extracted_fails(tmp_path):
     ext = transfer_runs(tmp_path / "ext", ("tt",), SCHEMATIC)
     with pytest.raises(MeasureError, match="not extracted"):
