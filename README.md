@@ -108,7 +108,7 @@ The test command runs the unit tests, checks every MOS finger against the kit's 
 
     make test
 
-CI runs `.ci/run`, which installs the tools that the image may lack and the Python packages, makes the gm/Id sweeps (`make gmid`) and then runs the test command. On a clean clone with an empty HOME it passed in 3 min 58 s on this machine's eight cores, with 24.4 min of CPU, against the specification's aim of 30 minutes.
+CI runs `.ci/run`, which installs the tools that the image may lack and the Python packages, makes the gm/Id sweeps (`make gmid`) and then runs the test command. On a clean clone with an empty HOME it passed in 3 min 49 s on this machine's eight cores, with 23.6 min of CPU, against the specification's aim of 30 minutes.
 
 The long records run outside CI, and their results are in the design notes (doc/notes.rst):
 
