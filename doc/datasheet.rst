@@ -26,7 +26,7 @@ applies a two-point trim digitally, so the analog path carries no trim.
 * RANGE and PD at 1.2 V logic levels, and a power-down mode of under a
   nanoampere at typical.
 * Runs in the wide range whenever the logic supply is absent from
-  power-up.
+  power-up and RANGE and PD are low.
 * Two-point trim and a curvature correction in the readout, with no analog
   trim, reading within 0.5 C over the wide range at every corner.
 * A resistorless core, with every MOS finger inside the kit's stated model
@@ -84,8 +84,8 @@ Pin    Type       Description
 VDD    supply     positive supply
 VSS    supply     ground and substrate
 DVDD   supply     logic supply, the high level of RANGE and PD
-RANGE  input      DVDD levels, low or open selects the wide range, high the high-gain range
-PD     input      DVDD levels, high powers the sensor down, low or open runs it
+RANGE  input      DVDD levels, low selects the wide range, high the high-gain range
+PD     input      DVDD levels, high powers the sensor down, low runs it
 VOUT   output     PTAT voltage into the ADC's sampling capacitor, VSS in power-down
 =====  =========  ====================================================================
 
@@ -128,7 +128,7 @@ row is taken at several temperatures, its worst is given.
      - V
      - architecture, section 8
    * - Supply current
-     - 27 C, wide range
+     - 27 C, high-gain range, the larger of both ranges
      - 
      - 12.0
      - 
@@ -247,7 +247,7 @@ row is taken at several temperatures, its worst is given.
      - us
      - wake, extracted
    * - Output with DVDD absent
-     - against the wide range with DVDD up
+     - RANGE and PD low, against the wide range with DVDD up
      - 
      - 0.000
      - 0.013
@@ -358,15 +358,18 @@ which the trim takes out.
 7.2 RANGE and PD
 ----------------
 
-RANGE low or open gives the wide range, and RANGE high the high-gain range.
+RANGE low gives the wide range, and RANGE high the high-gain range.
 Both ranges share one trim procedure, each with its own pair of stored
 readings. RANGE and PD take DVDD levels. A level shifter for each turns
 the pin into VDD-level signals through a cross-coupled latch, which draws no
 static current in either state. While the shifter reads low, a pull-down
 of four 0.35 um x 10 um segments holds an open pin low. It turns off once
 the pin reads high, so a pin driven high draws no static current, and a pin
-released while high keeps its level until leakage discharges it. An open
-pin therefore reads low from power-up, or after it was last driven low.
+released while high keeps its level until leakage discharges it. The hold
+is powered from VDD and acts only once VDD is up. An open pin therefore
+reads low only when DVDD comes up with or after VDD, or after the pin was
+last driven low. With DVDD up before VDD, an open PD reads high and the
+sensor stays powered down, so both pins are to be driven.
 The shifted RANGE passes three gain stages before the range switches, so a
 pin that stands between the levels leaves none of them half on.
 
@@ -395,10 +398,12 @@ falls covers it (section 10.3).
 7.5 Power sequencing
 --------------------
 
-VDD and DVDD may come up in either order. While DVDD is absent from
-power-up, both level shifters stay cleared, so the sensor runs in the wide
-range and out of power-down whatever RANGE and PD carry. PD and RANGE must
-fall before DVDD is removed. A DVDD-presence detector then clears both
+VDD and DVDD may come up in either order while RANGE and PD are driven
+(section 7.2). While DVDD is absent from power-up, both level shifters stay
+cleared and the sensor runs in the wide range, provided RANGE and PD are
+low. A pin held high while DVDD is absent is not supported. RANGE high then
+raises the supply current, and PD high leaves the sensor off. PD and RANGE
+must fall before DVDD is removed. A DVDD-presence detector then clears both
 shifters, but only the leakage of off devices pulls it, so that no static
 path conducts in power-down, and a DVDD removed while PD is high leaves the
 sensor powered down for a long time. The sensor was still powered down

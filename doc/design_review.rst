@@ -499,9 +499,16 @@ of the readout's review (section 5) that this plan answers.
        is off while the shifter reads high, and only leakage discharges
        the pad.
      - minor
-     - None in the circuit. The datasheet states that an open pin reads
-       low only from power-up or after it was driven low.
+     - None in the circuit. The datasheet states when an open pin reads
+       low.
      - the datasheet, section 7.2
+   * - P5
+     - On the built circuit, a high pin without DVDD fights its cleared
+       latch, and high PD stops the sensor. Open PD reads high with DVDD
+       before VDD.
+     - serious
+     - None. Pins are to be driven.
+     - datasheet, sections 7.2 and 7.5
 
 The reviewer also ran cases that showed no fault. VDD ramped in 10 us and
 in 1 ms with DVDD at 0 V, DVDD came up before VDD, PD toggled during the

@@ -1229,18 +1229,18 @@ from ``signoff run signoff/montane_therm.toml``. The power-down current is
 the larger of RANGE low and high. The wake times are the worse of -40 and
 125 C and of both ranges.
 
-==================================  ======  =======  ======  ===========
-Figure                              tt      ss_cold  ff_hot  ff_wcs_cold
-==================================  ======  =======  ======  ===========
-Power-down current, RANGE low (nA)  0.112   0.040    22.4    0.159
-Power-down current, RANGE high (nA) 0.255   0.144    29.2    0.260
-Pin current in power-down (nA)      0.013   0.002    0.138   0.027
-VOUT in power-down (uV)             0.011   0.007    3.9     0.059
-Wake-up (us)                        13.4    16.6     10.9    11.9
-Wake-up, PD on the ramp (us)        11.7    14.7     10.2    10.9
-Supply current, DVDD absent (uA)    9.21    7.07     11.1    8.04
-Loss of DVDD in power-down (us)     100     100      18.1    100
-==================================  ======  =======  ======  ===========
+===================================  ======  =======  ======  ===========
+Figure                               tt      ss_cold  ff_hot  ff_wcs_cold
+===================================  ======  =======  ======  ===========
+Power-down current, RANGE low (nA)   0.112   0.040    22.4    0.159
+Power-down current, RANGE high (nA)  0.255   0.144    29.2    0.260
+Pin current in power-down (nA)       0.013   0.002    0.138   0.027
+VOUT in power-down (uV)              0.011   0.007    3.9     0.059
+Wake-up (us)                         13.4    16.6     10.9    11.9
+Wake-up, PD on the ramp (us)         11.7    14.7     10.2    10.9
+Supply current, DVDD absent (uA)     9.21    7.07     11.1    8.04
+Loss of DVDD in power-down (us)      100     100      18.1    100
+===================================  ======  =======  ======  ===========
 
 A loss time of 100 us means that the output had not settled within the
 bench's window, so the row dvdd_loss_settling stays in signoff/pending

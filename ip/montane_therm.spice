@@ -1,9 +1,12 @@
 * ============================================================================
 * montane_therm.spice   temperature sensor top level
 * ============================================================================
-* RANGE and PD are DVDD-level inputs. With DVDD absent from power-up, or
-* with RANGE open, the sensor runs in the wide range, and an open PD keeps
-* it running.
+* RANGE and PD are DVDD-level inputs, to be driven. While DVDD is absent
+* from power-up, both shifters stay cleared and the sensor runs in the wide
+* range, provided RANGE and PD are low. A pin held high while DVDD is absent
+* is not supported. RANGE high then raises the supply current, and PD high
+* leaves the sensor off. VDD and DVDD may come up in either order while both
+* pins are driven, since with DVDD up before VDD an open PD reads high.
 
 .subckt montane_therm VDD VSS DVDD RANGE PD VOUT
 

@@ -37,7 +37,7 @@ The datasheet, doc/datasheet.rst, gives the electrical characteristics, typical 
         +------------------------------------------+<---> register port
 ```
 
-The slope ratio of the two ranges is set by the enabled N4 units, six in the wide range and three in the high-gain range, so G = 2. The readout runs on DVDD at 1.2 V, and its range_hg and pd drive RANGE and PD at DVDD levels. A level shifter for each pin turns it into VDD-level signals. PD high stops the core, the mirror and the buffer and leaves VOUT at VSS. While DVDD is absent from power-up, both shifters stay cleared, so the sensor runs in the wide range whatever the pins carry.
+The slope ratio of the two ranges is set by the enabled N4 units, six in the wide range and three in the high-gain range, so G = 2. The readout runs on DVDD at 1.2 V, and its range_hg and pd drive RANGE and PD at DVDD levels. A level shifter for each pin turns it into VDD-level signals. PD high stops the core, the mirror and the buffer and leaves VOUT at VSS. While DVDD is absent from power-up, both level shifters stay cleared and the sensor runs in the wide range, provided RANGE and PD are low. A pin held high while DVDD is absent is not supported. RANGE high then raises the supply current, and PD high leaves the sensor off.
 
 ## 2. Results
 
@@ -108,7 +108,7 @@ The shortest bench of each block was also run at the corner crossings of the spe
 
 The power-down rows come from the benches power_down, wake and dvdd. The power-down current is the larger of RANGE low and high, and at ff_hot it is leakage, printed against the typical goal of the Montane-therm architecture (section 8). The wake rows are held at -40 and 125 C in both ranges. With DVDD removed while PD and RANGE are high, the sensor was still powered down 100 us later at three corners, since the DVDD-presence detector pulls by leakage alone, and that row stays in signoff/pending after three recorded attempts (design notes 11.29). The datasheet asks that PD and RANGE fall before DVDD is removed. The first-word rows come from the bench cosim, which runs the readout's RTL under d_cosim inside the whole circuit's transient. The high-gain row is held at tt only, the one corner whose temperature lies inside the high-gain range.
 
-The run of signoff/montane_therm.toml ends SIGNOFF OPEN. Every row is met at every corner but readout_cells and dvdd_loss_settling, which stay in signoff/pending. Its five planted faults are caught. n4_unit_always_on fails slope_ratio, n4_unit_always_on_model moves the model's slope ratio to -23.7 to -23.3 % and fails model_slope_ratio, startup_pullup_off fails power_up_fast, startup_pullup_on_in_pd, which leaves the start-up's pull-up on in power-down, fails power_down_current, and curvature_ranges_swapped, which corrects each range with the other range's curvature coefficients, fails logic_bench with 8,052 failed checks. `signoff run --release signoff/ptat_core.toml` ends SIGNOFF PASS. One further item of the project's own stays open in signoff/pending, the stand-in for M1's well junction below, which no signoff check can judge.
+The run of signoff/montane_therm.toml ends SIGNOFF OPEN. Every row is met at every corner but readout_cells, dvdd_loss_settling and the stretch row power_down_current_corners at ff_hot, which stay in signoff/pending. Its five planted faults are caught. n4_unit_always_on fails slope_ratio, n4_unit_always_on_model moves the model's slope ratio to -23.7 to -23.3 % and fails model_slope_ratio, startup_pullup_off fails power_up_fast, startup_pullup_on_in_pd, which leaves the start-up's pull-up on in power-down, fails power_down_current, and curvature_ranges_swapped, which corrects each range with the other range's curvature coefficients, fails logic_bench with 8,052 failed checks. `signoff run --release signoff/ptat_core.toml` ends SIGNOFF PASS. Further items of the project's own stay open in signoff/pending. They are the stand-in for M1's well junction below, which no signoff check can judge, the six leaf blocks and the macro that are not drawn yet (Montane-therm architecture, section 11), and the cases E1 to E11 and F1 to F5 of the Design review of the architecture plan, sections 6 and 7, which are not built yet. The locked limits files of the six undrawn leaf blocks and the macro are equal copies of the lock, so the lock check of each configuration passes, and no configuration includes them until its block is drawn.
 
 M1's isolated p-well junction to its VDD ring is not extracted by Magic. Every bench carries it as a 400 fF capacitor from VTS to VDD, the largest value of the kit's junction model on the drawn well, and this stand-in stays listed in signoff/pending.
 
@@ -123,11 +123,11 @@ The top level ip/montane_therm.spice has the following pins.
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | supply | ground and substrate |
 | DVDD | supply | 1.08 to 1.32 V, the readout's logic supply, the high level of RANGE and PD |
-| RANGE | input | DVDD levels, low or open selects the wide range, high the high-gain range |
-| PD | input | DVDD levels, high powers the sensor down, low or open runs it |
+| RANGE | input | DVDD levels, low selects the wide range, high the high-gain range |
+| PD | input | DVDD levels, high powers the sensor down, low runs it |
 | VOUT | output | PTAT voltage into the ADC's 2 pF sampling capacitor, at VSS in power-down |
 
-VDD and DVDD may come up in either order. PD and RANGE must fall before DVDD is removed, since a DVDD-presence detector that pulls by leakage alone answers a later loss of DVDD only after a long time (row dvdd_loss_settling, open). An open pin reads low from power-up, or after it was last driven low, since its pull-down turns off while the pin reads high.
+VDD and DVDD may come up in either order while RANGE and PD are driven. An open pin reads low only when DVDD comes up with or after VDD, or after the pin was last driven low. With DVDD up before VDD, an open PD reads high and the sensor stays powered down, so both pins are to be driven. PD and RANGE must fall before DVDD is removed, since a DVDD-presence detector that pulls by leakage alone answers a later loss of DVDD only after a long time (row dvdd_loss_settling, open).
 
 ## 4. Use
 
@@ -141,7 +141,7 @@ The test command runs the unit tests, checks every MOS finger against the kit's 
 
     make test
 
-CI runs `.ci/run`, which installs the tools that the image may lack and the Python packages, makes the gm/Id sweeps (`make gmid`) and then runs the test command. On a clean clone with an empty HOME it passed in 18 min 15 s on this machine's eight cores, with 84.9 min of CPU, against the specification's aim of 30 minutes. The bench `flow` takes about 10 of those minutes on three threads, most of them in the detailed route and the gate-level run, and the other benches run beside it.
+CI runs `.ci/run`, which installs the tools that the image may lack and the Python packages, makes the gm/Id sweeps (`make gmid`) and then runs the test command. On a clean clone with an empty HOME and no lock to compare it passed in 26 min 36 s on this machine's eight cores, with 124.2 min of CPU, against the specification's aim of 30 minutes. The bench `flow` takes about 15 of those minutes on three threads, most of them in the detailed route and the gate-level run, and the other benches run beside it.
 
 The long records run outside CI, and their results are in the design notes (doc/notes.rst):
 
