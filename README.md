@@ -141,7 +141,7 @@ The test command runs the unit tests, checks every MOS finger against the kit's 
 
     make test
 
-CI runs `.ci/run`, which installs the tools that the image may lack and the Python packages, makes the gm/Id sweeps (`make gmid`) and then runs the test command. On a clean clone with an empty HOME and no lock to compare it passed in 26 min 36 s on this machine's eight cores, with 124.2 min of CPU, against the specification's aim of 30 minutes. The bench `flow` takes about 15 of those minutes on three threads, most of them in the detailed route and the gate-level run, and the other benches run beside it.
+CI runs `.ci/run`, which installs the tools that the image may lack and the Python packages, makes the gm/Id sweeps (`make gmid`) and then runs the test command. On a clean clone beside the lock, with an empty HOME, it passed in 17 min 36 s on this machine's eight cores, with 83.6 min of CPU, against the specification's aim of 30 minutes. The bench `flow` takes about 10 of those minutes on three threads, most of them in the detailed route and the gate-level run, and the other benches run beside it.
 
 The long records run outside CI, and their results are in the design notes (doc/notes.rst):
 
